@@ -17,6 +17,10 @@ xmsb VDD 0 TOP2 VBPC X5 X6 X7 X8 X9 pecarry_msb
 vprobe VREG GATE dc 0 ac 1
 iinj 0 GATE dc 0 ac 0
 
+* Start the operating point near its solution
+.nodeset v(IREF)=0.72 v(VBP1)={vdd-1.0} v(VBPC)={vdd-1.25} v(TOP1)=0.9 v(TOP2)={vdd-1.0}
+.nodeset v(DM1)=0.34 v(DM2)=0.34 v(VREG)=0.91 v(GATE)=0.91 v(VH)=0.8
+
 * Trim code 16
 rt0 T0 0 100
 rt1 T1 0 100
@@ -26,34 +30,34 @@ rt4 T4 VDD 100
 
 
 * Switch pairs at code 1023
-xsw0 X0 GP0 GN0 OUTP OUTN pecarry_switch w=0.42
+xsw0 X0 GP0 GN0 OUTP OUTN 0 pecarry_switch w=0.42
 rgp0 GP0 0 100
 rgn0 GN0 VH 100
-xsw1 X1 GP1 GN1 OUTP OUTN pecarry_switch w=0.42
+xsw1 X1 GP1 GN1 OUTP OUTN 0 pecarry_switch w=0.42
 rgp1 GP1 0 100
 rgn1 GN1 VH 100
-xsw2 X2 GP2 GN2 OUTP OUTN pecarry_switch w=0.64
+xsw2 X2 GP2 GN2 OUTP OUTN 0 pecarry_switch w=0.64
 rgp2 GP2 0 100
 rgn2 GN2 VH 100
-xsw3 X3 GP3 GN3 OUTP OUTN pecarry_switch w=1.25
+xsw3 X3 GP3 GN3 OUTP OUTN 0 pecarry_switch w=1.25
 rgp3 GP3 0 100
 rgn3 GN3 VH 100
-xsw4 X4 GP4 GN4 OUTP OUTN pecarry_switch w=2.5
+xsw4 X4 GP4 GN4 OUTP OUTN 0 pecarry_switch w=2.5
 rgp4 GP4 0 100
 rgn4 GN4 VH 100
-xsw5 X5 GP5 GN5 OUTP OUTN pecarry_switch w=5
+xsw5 X5 GP5 GN5 OUTP OUTN 0 pecarry_switch w=5
 rgp5 GP5 0 100
 rgn5 GN5 VH 100
-xsw6 X6 GP6 GN6 OUTP OUTN pecarry_switch w=10
+xsw6 X6 GP6 GN6 OUTP OUTN 0 pecarry_switch w=10
 rgp6 GP6 0 100
 rgn6 GN6 VH 100
-xsw7 X7 GP7 GN7 OUTP OUTN pecarry_switch w=20
+xsw7 X7 GP7 GN7 OUTP OUTN 0 pecarry_switch w=20
 rgp7 GP7 0 100
 rgn7 GN7 VH 100
-xsw8 X8 GP8 GN8 OUTP OUTN pecarry_switch w=40
+xsw8 X8 GP8 GN8 OUTP OUTN 0 pecarry_switch w=40
 rgp8 GP8 0 100
 rgn8 GN8 VH 100
-xsw9 X9 GP9 GN9 OUTP OUTN pecarry_switch w=80
+xsw9 X9 GP9 GN9 OUTP OUTN 0 pecarry_switch w=80
 rgp9 GP9 0 100
 rgn9 GN9 VH 100
 rp OUTP 0 100
