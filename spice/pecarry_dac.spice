@@ -16,42 +16,42 @@ xclk VDD VSS CLK CK CKB pecarry_clkbuf
 
 * Bit 0
 xlat0 VDD VSS D0 CK CKB Q0 QB0 pecarry_latch
-xdrv0 VDD VSS VH Q0 QB0 GP0 GN0 pecarry_driver size=1
+xdrv0 VDD VSS VH Q0 QB0 GP0 GN0 pecarry_driver size=0.5
 xsw0 X0 GP0 GN0 OUTP OUTN VSS pecarry_switch w=0.42
 
 * Bit 1
 xlat1 VDD VSS D1 CK CKB Q1 QB1 pecarry_latch
-xdrv1 VDD VSS VH Q1 QB1 GP1 GN1 pecarry_driver size=1
+xdrv1 VDD VSS VH Q1 QB1 GP1 GN1 pecarry_driver size=0.5
 xsw1 X1 GP1 GN1 OUTP OUTN VSS pecarry_switch w=0.42
 
 * Bit 2
 xlat2 VDD VSS D2 CK CKB Q2 QB2 pecarry_latch
-xdrv2 VDD VSS VH Q2 QB2 GP2 GN2 pecarry_driver size=1
+xdrv2 VDD VSS VH Q2 QB2 GP2 GN2 pecarry_driver size=0.5
 xsw2 X2 GP2 GN2 OUTP OUTN VSS pecarry_switch w=0.64
 
 * Bit 3
 xlat3 VDD VSS D3 CK CKB Q3 QB3 pecarry_latch
-xdrv3 VDD VSS VH Q3 QB3 GP3 GN3 pecarry_driver size=1
+xdrv3 VDD VSS VH Q3 QB3 GP3 GN3 pecarry_driver size=0.5
 xsw3 X3 GP3 GN3 OUTP OUTN VSS pecarry_switch w=1.25
 
 * Bit 4
 xlat4 VDD VSS D4 CK CKB Q4 QB4 pecarry_latch
-xdrv4 VDD VSS VH Q4 QB4 GP4 GN4 pecarry_driver size=1
+xdrv4 VDD VSS VH Q4 QB4 GP4 GN4 pecarry_driver size=0.5
 xsw4 X4 GP4 GN4 OUTP OUTN VSS pecarry_switch w=2.5
 
 * Bit 5
 xlat5 VDD VSS D5 CK CKB Q5 QB5 pecarry_latch
-xdrv5 VDD VSS VH Q5 QB5 GP5 GN5 pecarry_driver size=1
+xdrv5 VDD VSS VH Q5 QB5 GP5 GN5 pecarry_driver size=0.6
 xsw5 X5 GP5 GN5 OUTP OUTN VSS pecarry_switch w=5
 
 * Bit 6
 xlat6 VDD VSS D6 CK CKB Q6 QB6 pecarry_latch
-xdrv6 VDD VSS VH Q6 QB6 GP6 GN6 pecarry_driver size=1
+xdrv6 VDD VSS VH Q6 QB6 GP6 GN6 pecarry_driver size=0.9
 xsw6 X6 GP6 GN6 OUTP OUTN VSS pecarry_switch w=10
 
 * Bit 7
 xlat7 VDD VSS D7 CK CKB Q7 QB7 pecarry_latch
-xdrv7 VDD VSS VH Q7 QB7 GP7 GN7 pecarry_driver size=2
+xdrv7 VDD VSS VH Q7 QB7 GP7 GN7 pecarry_driver size=1.8
 xsw7 X7 GP7 GN7 OUTP OUTN VSS pecarry_switch w=20
 
 * Bit 8
