@@ -49,16 +49,18 @@ cp OUTP 0 0.5p
 rn OUTN 0 100
 cn OUTN 0 0.5p
 
-.nodeset v(xdac.IREF)=0.72 v(xdac.VBP1)={vdd-1.0} v(xdac.VBPC)={vdd-1.25} v(xdac.TOP1)=0.9 v(xdac.TOP2)={vdd-1.0}
-.nodeset v(xdac.DM1)=0.34 v(xdac.DM2)=0.34 v(xdac.VREG)=0.91 v(xdac.VH)=0.8
+.nodeset v(IREF)=0.72 v(xdac.xcore.VBP1)={vdd-1.0} v(xdac.VBPC)={vdd-1.25} v(xdac.xcore.TOP1)=0.9 v(xdac.xcore.TOP2)={vdd-1.0}
+.nodeset v(xdac.xcore.DM1)=0.34 v(xdac.xcore.DM2)=0.34 v(xdac.VREG)=0.91 v(xdac.VH)=0.8
+
+.options reltol=1e-4
 
 .control
 set num_threads=1
-save v(OUTP) v(OUTN) v(VDD) v(xdac.xmsb.s_b9_1) v(xdac.X9)
+save v(OUTP) v(OUTN) v(VDD) v(xdac.xcore.xmsb.s_b9_1) v(xdac.X9)
 tran 20p 326n
 let diff = v(OUTP) - v(OUTN)
-let source_vsd = v(VDD) - v(xdac.xmsb.s_b9_1)
-let cascode_vsd = v(xdac.xmsb.s_b9_1) - v(xdac.X9)
+let source_vsd = v(VDD) - v(xdac.xcore.xmsb.s_b9_1)
+let cascode_vsd = v(xdac.xcore.xmsb.s_b9_1) - v(xdac.X9)
 
 * Sample each code 1 ns before the next rising edge
 compose code values 0 0 1023 0 511 512 511 512 1 0 2 0 4 0 8 0 16 0 32 0 64 0 128 0 256 0 341 682 1023 31 992 1023

@@ -19,21 +19,18 @@ set out [open $deck w]
 puts $out "* Pecarry static current path"
 puts $out ".include $::env(SIGNOFF_HEADER)"
 puts $out ".include $::env(SIGNOFF_NETLIST)"
+puts $out ".include [file normalize spice/pecarry_dac.spice]"
 puts $out {
 vdd VDD 0 {vdd}
 iref VDD IREF 10u
 rref IREF 0 20meg
 cref IREF 0 0.5p
 
-xbias VDD 0 IREF VBPC VH VBP1 TOP1 NOTA pecarry_bias
-xlsb VDD 0 VBP1 VBPC TOP1 DM1 DM2 VREG TOP2 X0 X1 X2 X3 X4 pecarry_lsb
-xtrim VDD 0 VBP1 VBPC T0 T1 T2 T3 T4 TOP1 pecarry_trim
-xota VDD 0 NOTA DM1 DM2 VREG pecarry_ota
-xmsb VDD 0 TOP2 VBPC X5 X6 X7 X8 X9 pecarry_msb
+xcore VDD 0 IREF T0 T1 T2 T3 T4 VREG VREG VBPC VH X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 pecarry_core
 rp OUTP 0 100
 rn OUTN 0 100
-.nodeset v(IREF)=0.72 v(VBP1)={vdd-1.0} v(VBPC)={vdd-1.25} v(TOP1)=0.9 v(TOP2)={vdd-1.0}
-.nodeset v(DM1)=0.34 v(DM2)=0.34 v(VREG)=0.91 v(VH)=0.8
+.nodeset v(IREF)=0.72 v(xcore.VBP1)={vdd-1.0} v(VBPC)={vdd-1.25} v(xcore.TOP1)=0.9 v(xcore.TOP2)={vdd-1.0}
+.nodeset v(xcore.DM1)=0.34 v(xcore.DM2)=0.34 v(VREG)=0.91 v(VH)=0.8
 .options reltol=1e-6 vntol=1e-9 abstol=1e-13
 }
 puts $out "* Switch gates, each tied through 100 ohm to VSS (on) or to the off-level rail VH"

@@ -8,18 +8,14 @@ iref VDD IREF 10u
 rref IREF 0 20meg
 cref IREF 0 0.5p
 
-* CS2 generator, loop broken between the OTA and the M2c gate
-xbias VDD 0 IREF VBPC VH VBP1 TOP1 NOTA pecarry_bias
-xlsb VDD 0 VBP1 VBPC TOP1 DM1 DM2 GATE TOP2 X0 X1 X2 X3 X4 pecarry_lsb
-xtrim VDD 0 VBP1 VBPC T0 T1 T2 T3 T4 TOP1 pecarry_trim
-xota VDD 0 NOTA DM1 DM2 VREG pecarry_ota
-xmsb VDD 0 TOP2 VBPC X5 X6 X7 X8 X9 pecarry_msb
+* CS2 generator, loop broken between the OTA output and the M2c gate
+xcore VDD 0 IREF T0 T1 T2 T3 T4 VREG GATE VBPC VH X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 pecarry_core
 vprobe VREG GATE dc 0 ac 1
 iinj 0 GATE dc 0 ac 0
 
 * Start the operating point near its solution
-.nodeset v(IREF)=0.72 v(VBP1)={vdd-1.0} v(VBPC)={vdd-1.25} v(TOP1)=0.9 v(TOP2)={vdd-1.0}
-.nodeset v(DM1)=0.34 v(DM2)=0.34 v(VREG)=0.91 v(GATE)=0.91 v(VH)=0.8
+.nodeset v(IREF)=0.72 v(xcore.VBP1)={vdd-1.0} v(VBPC)={vdd-1.25} v(xcore.TOP1)=0.9 v(xcore.TOP2)={vdd-1.0}
+.nodeset v(xcore.DM1)=0.34 v(xcore.DM2)=0.34 v(VREG)=0.91 v(GATE)=0.91 v(VH)=0.8
 
 * Trim code 16
 rt0 T0 0 100
@@ -69,8 +65,8 @@ cn OUTN 0 0.5p
 .control
 set num_threads=1
 op
-let margin_pair = @m.xota.xinn.msky130_fd_pr__pfet_01v8[vds] - @m.xota.xinn.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_tail = @m.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin_pair = @m.xcore.xota.xinn.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xota.xinn.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_tail = @m.xcore.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcore.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 echo pair_margin_v = $&margin_pair
 echo tail_margin_v = $&margin_tail
 ac dec 50 1 10g
@@ -82,6 +78,13 @@ let ti = -ac2.i(vprobe)/(ac2.i(vprobe)+1)
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+
+* Reference the phase to a positive return ratio at low frequency
+* A negative one means positive feedback, which cph reports near +180 deg, so the
+* phase is moved down a turn and the margin comes out negative.
+if tph[0] > 90
+  let tph = tph - 360
+end
 meas ac ugf_hz when tdb=0 fall=1
 meas ac phase_at_ugf find tph when tdb=0 fall=1
 let pm = 180 + phase_at_ugf

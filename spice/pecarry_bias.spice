@@ -31,7 +31,7 @@ xmpg vgh nh VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.5
 
 * Off-level replica chain
 xmfr vgh vgh vhr VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower replica at the follower density
-xrh vhr vxr VSS sky130_fd_pr__res_high_po_0p35 l=66 $ 60 kohm, 0.24 V of off margin at 4 uA
+xrh vhr vxr VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 90 kohm, 0.36 V at 4 uA keeps the off switches 0.34 V off at ff_hot
 xmrs VSS VSS vxr vxr sky130_fd_pr__pfet_01v8_lvt w=0.64 l=0.35 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ switch replica at the bit current density
 
 * Off-level follower

@@ -1,15 +1,23 @@
 * Pecarry DAC top level
 
-.subckt pecarry_dac VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 T0 T1 T2 T3 T4 OUTP OUTN
+.subckt pecarry_core VDD VSS IREF T0 T1 T2 T3 T4 VREG GATE VBPC VH X0 X1 X2 X3 X4 X5 X6 X7 X8 X9
 
 * Bias and CS1 core
 xbias VDD VSS IREF VBPC VH VBP1 TOP1 NOTA pecarry_bias
-xlsb VDD VSS VBP1 VBPC TOP1 DM1 DM2 VREG TOP2 X0 X1 X2 X3 X4 pecarry_lsb
+xlsb VDD VSS VBP1 VBPC TOP1 DM1 DM2 GATE TOP2 X0 X1 X2 X3 X4 pecarry_lsb
 xtrim VDD VSS VBP1 VBPC T0 T1 T2 T3 T4 TOP1 pecarry_trim
 
 * CS2 generator and MSB array
+* The OTA output and the M2c gate are separate ports so that the loop can be broken
+* for its stability bench. The top level joins them.
 xota VDD VSS NOTA DM1 DM2 VREG pecarry_ota
 xmsb VDD VSS TOP2 VBPC X5 X6 X7 X8 X9 pecarry_msb
+.ends pecarry_core
+
+.subckt pecarry_dac VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 T0 T1 T2 T3 T4 OUTP OUTN
+
+* Analog core
+xcore VDD VSS IREF T0 T1 T2 T3 T4 VREG VREG VBPC VH X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 pecarry_core
 
 * Clock
 xclk VDD VSS CLK CK CKB pecarry_clkbuf

@@ -1,0 +1,91 @@
+* Pecarry supply ripple at full scale
+
+.include spice/pecarry_dac.spice
+
+.option reltol=1e-4
+
+* Ripple the supply by 50 mV peak-to-peak at 10 MHz from 100 ns
+vdd SUPPLY 0 {vdd}
+vripple VDD SUPPLY sin(0 25m 10meg 100n)
+
+* Feed the reference
+iref VDD IREF 10u
+rref IREF 0 20meg
+cref IREF 0 0.5p
+
+* Place the macro at trim code 16
+xdac VDD 0 IREF CLK DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 TIN0 TIN1 TIN2 TIN3 TIN4 OUTP OUTN pecarry_dac
+rt0 TIN0 0 100
+rt1 TIN1 0 100
+rt2 TIN2 0 100
+rt3 TIN3 0 100
+rt4 TIN4 VDD 100
+
+* Clock rising at 5, 15 and 25 ns, then held low
+vclk CLKS 0 pwl(0 0 4.9n 0 5.1n {vdd} 9.9n {vdd} 10.1n 0 14.9n 0 15.1n {vdd} 19.9n {vdd} 20.1n 0 24.9n 0 25.1n {vdd} 29.9n {vdd} 30.1n 0)
+rclk CLKS CLK 100
+
+* Hold code 1023 from the start
+vdata DS 0 {vdd}
+rd0 DS DIN0 100
+rd1 DS DIN1 100
+rd2 DS DIN2 100
+rd3 DS DIN3 100
+rd4 DS DIN4 100
+rd5 DS DIN5 100
+rd6 DS DIN6 100
+rd7 DS DIN7 100
+rd8 DS DIN8 100
+rd9 DS DIN9 100
+
+* Load the outputs
+rp OUTP 0 100
+cp OUTP 0 0.5p
+rn OUTN 0 100
+cn OUTN 0 0.5p
+
+* Start the operating point near its solution
+.nodeset v(IREF)=0.72 v(xdac.xcore.VBP1)={vdd-1.0} v(xdac.VBPC)={vdd-1.25} v(xdac.xcore.TOP1)=0.9 v(xdac.xcore.TOP2)={vdd-1.0}
+.nodeset v(xdac.xcore.DM1)=0.34 v(xdac.xcore.DM2)=0.34 v(xdac.VREG)=0.91 v(xdac.VH)=0.8
+
+.control
+set num_threads=1
+save v(OUTP) v(OUTN) v(VDD) v(xdac.xcore.VBP1) v(xdac.VBPC) v(xdac.xcore.TOP2) v(xdac.VH) v(xdac.X9)
+tran 50p 400n 0 0.5n
+let diff = v(OUTP) - v(OUTN)
+
+* Take the level and its drift just before the ripple
+meas tran level find diff at=99n
+meas tran earlier find diff at=89n
+let output_ua = level/100*1e6
+let pre_drift = (level - earlier)/200e-6
+echo output_ua = $&output_ua
+echo pre_drift_lsb = $&pre_drift
+
+* Find the peak deviation over three ripple periods
+let deviation = abs(diff - level)
+meas tran peak max deviation from=99n to=400n
+let error = peak/200e-6
+
+* Measure the gate lines against VDD and the off level
+let vbp1_line = v(VDD) - v(xdac.xcore.VBP1)
+let vbpc_line = v(VDD) - v(xdac.VBPC)
+let top2_line = v(VDD) - v(xdac.xcore.TOP2)
+meas tran vbp1_swing pp vbp1_line from=100n to=400n
+meas tran vbpc_swing pp vbpc_line from=100n to=400n
+meas tran top2_swing pp top2_line from=100n to=400n
+meas tran vh_swing pp v(xdac.VH) from=100n to=400n
+meas tran x9_swing pp v(xdac.X9) from=100n to=400n
+
+* Report the error only from a settled full-scale output
+* A drift above 0.05 LSB in the 10 ns before the ripple, or a level outside 5 % of full
+* scale, leaves error_lsb unprinted so that the row fails instead of judging a stale start.
+let valid = (abs(pre_drift) le 0.05) * (output_ua ge 972) * (output_ua le 1074)
+if valid gt 0.5
+  echo error_lsb = $&error
+else
+  echo ripple: no error figure because the output was unsettled or off full scale
+end
+.endc
+
+.end

@@ -1,0 +1,111 @@
+* Pecarry full-scale settling
+
+.include spice/pecarry_dac.spice
+
+* Supply and reference
+vdd VDD 0 {vdd}
+iref VDD IREF 10u
+rref IREF 0 20meg
+cref IREF 0 0.5p
+
+* Macro at trim code 16
+xdac VDD 0 IREF CLK DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 TIN0 TIN1 TIN2 TIN3 TIN4 OUTP OUTN pecarry_dac
+rt0 TIN0 0 100
+rt1 TIN1 0 100
+rt2 TIN2 0 100
+rt3 TIN3 0 100
+rt4 TIN4 VDD 100
+
+* Clock, rising at 5 ns and every 10 ns after
+vclk CLKS 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
+rclk CLKS CLK 100
+
+* Code 0, then 1023 latched at 35 ns, then 0 latched at 95 ns
+vd DS 0 pwl(0 0 30n 0 30.2n {vdd} 90n {vdd} 90.2n 0)
+rd0 DS DIN0 100
+rd1 DS DIN1 100
+rd2 DS DIN2 100
+rd3 DS DIN3 100
+rd4 DS DIN4 100
+rd5 DS DIN5 100
+rd6 DS DIN6 100
+rd7 DS DIN7 100
+rd8 DS DIN8 100
+rd9 DS DIN9 100
+
+* Loads
+rp OUTP 0 100
+cp OUTP 0 0.5p
+rn OUTN 0 100
+cn OUTN 0 0.5p
+
+.nodeset v(IREF)=0.72 v(xdac.xcore.VBP1)={vdd-1.0} v(xdac.VBPC)={vdd-1.25} v(xdac.xcore.TOP1)=0.9 v(xdac.xcore.TOP2)={vdd-1.0}
+.nodeset v(xdac.xcore.DM1)=0.34 v(xdac.xcore.DM2)=0.34 v(xdac.VREG)=0.91 v(xdac.VH)=0.8
+
+* Start every latch at code 0
+* Left free, the operating point can put the latches at code 1023, and the step that follows at
+* 5 ns leaves the off-level rail VH still recovering when the measured step arrives.
+.ic v(xdac.xlat0.slave)=0 v(xdac.xlat1.slave)=0 v(xdac.xlat2.slave)=0 v(xdac.xlat3.slave)=0 v(xdac.xlat4.slave)=0 v(xdac.xlat5.slave)=0 v(xdac.xlat6.slave)=0 v(xdac.xlat7.slave)=0 v(xdac.xlat8.slave)=0 v(xdac.xlat9.slave)=0
+.ic v(xdac.xlat0.slaveb)={vdd} v(xdac.xlat1.slaveb)={vdd} v(xdac.xlat2.slaveb)={vdd} v(xdac.xlat3.slaveb)={vdd} v(xdac.xlat4.slaveb)={vdd} v(xdac.xlat5.slaveb)={vdd} v(xdac.xlat6.slaveb)={vdd} v(xdac.xlat7.slaveb)={vdd} v(xdac.xlat8.slaveb)={vdd} v(xdac.xlat9.slaveb)={vdd}
+.ic v(xdac.Q0)=0 v(xdac.Q1)=0 v(xdac.Q2)=0 v(xdac.Q3)=0 v(xdac.Q4)=0 v(xdac.Q5)=0 v(xdac.Q6)=0 v(xdac.Q7)=0 v(xdac.Q8)=0 v(xdac.Q9)=0
+.ic v(xdac.QB0)={vdd} v(xdac.QB1)={vdd} v(xdac.QB2)={vdd} v(xdac.QB3)={vdd} v(xdac.QB4)={vdd} v(xdac.QB5)={vdd} v(xdac.QB6)={vdd} v(xdac.QB7)={vdd} v(xdac.QB8)={vdd} v(xdac.QB9)={vdd}
+
+.options reltol=1e-4
+
+.control
+set num_threads=1
+save v(OUTP) v(OUTN) v(CLK) v(VDD)
+tran 20p 155n 0 20p
+let diff = v(OUTP) - v(OUTN)
+let half_vdd = v(VDD)[0]/2
+
+* Find the latching edges at the CLK pin
+meas tran edge_rise when v(CLK)=$&half_vdd rise=4
+meas tran edge_fall when v(CLK)=$&half_vdd rise=10
+
+* Take each final value over the last nanosecond before the next step
+meas tran final_high avg diff from=93.9n to=94.9n
+meas tran final_low avg diff from=153.9n to=154.9n
+
+* Find the last point outside 0.5 LSB in each record
+* A record still outside the band at its end, or never outside it (a dead output), reads as its
+* whole length, so an unsettled step can never pass.
+let band = 100e-6
+let starts = vector(2)
+let starts[0] = edge_rise
+let starts[1] = edge_fall
+let ends = vector(2)
+let ends[0] = 94.9e-9
+let ends[1] = 154.9e-9
+let finals = vector(2)
+let finals[0] = final_high
+let finals[1] = final_low
+let settle = vector(2)
+let points = length(time)
+let index = vector(points)
+let record = 0
+while record < 2
+  let start_time = starts[record]
+  let end_time = ends[record]
+  let error = abs(diff - finals[record])
+  let outside = (error gt band) * (time ge start_time) * (time le end_time)
+  let last = vecmax(outside * index)
+  let after = last + 1
+  let settle[record] = (end_time - start_time)*1e9
+  if (vecmax(outside) > 0) and (time[after] <= end_time)
+    let cross = time[last] + (time[after] - time[last])*(error[last] - band)/(error[last] - error[after])
+    let settle[record] = (cross - start_time)*1e9
+  end
+  let record = record + 1
+end
+
+* Report the slower step
+let rise = settle[0]
+let fall = settle[1]
+let worst = vecmax(settle)
+echo settle_rise_ns = $&rise
+echo settle_fall_ns = $&fall
+echo settle_ns = $&worst
+.endc
+
+.end
