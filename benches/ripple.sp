@@ -1,6 +1,7 @@
 * Pecarry supply ripple at full scale
 
 .include spice/pecarry_dac.spice
+.include benches/macro.spice
 
 .option reltol=1e-4
 
@@ -12,14 +13,6 @@ vripple VDD SUPPLY sin(0 25m 10meg 100n)
 iref VDD IREF 10u
 rref IREF 0 20meg
 cref IREF 0 0.5p
-
-* Place the macro at trim code 16
-xdac VDD 0 IREF CLK DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 TIN0 TIN1 TIN2 TIN3 TIN4 OUTP OUTN pecarry_dac
-rt0 TIN0 0 100
-rt1 TIN1 0 100
-rt2 TIN2 0 100
-rt3 TIN3 0 100
-rt4 TIN4 VDD 100
 
 * Clock rising at 5, 15 and 25 ns, then held low
 vclk CLKS 0 pwl(0 0 4.9n 0 5.1n {vdd} 9.9n {vdd} 10.1n 0 14.9n 0 15.1n {vdd} 19.9n {vdd} 20.1n 0 24.9n 0 25.1n {vdd} 29.9n {vdd} 30.1n 0)
@@ -37,16 +30,6 @@ rd6 DS DIN6 100
 rd7 DS DIN7 100
 rd8 DS DIN8 100
 rd9 DS DIN9 100
-
-* Load the outputs
-rp OUTP 0 100
-cp OUTP 0 0.5p
-rn OUTN 0 100
-cn OUTN 0 0.5p
-
-* Start the operating point near its solution
-.nodeset v(IREF)=0.72 v(xdac.xcore.VBP1)={vdd-1.0} v(xdac.VBPC)={vdd-1.25} v(xdac.xcore.TOP1)=0.9 v(xdac.xcore.TOP2)={vdd-1.0}
-.nodeset v(xdac.xcore.DM1)=0.34 v(xdac.xcore.DM2)=0.34 v(xdac.VREG)=0.91 v(xdac.VH)=0.8
 
 .control
 set num_threads=1

@@ -1,20 +1,13 @@
 * Pecarry full-scale settling
 
 .include spice/pecarry_dac.spice
+.include benches/macro.spice
 
 * Supply and reference
 vdd VDD 0 {vdd}
 iref VDD IREF 10u
 rref IREF 0 20meg
 cref IREF 0 0.5p
-
-* Macro at trim code 16
-xdac VDD 0 IREF CLK DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 TIN0 TIN1 TIN2 TIN3 TIN4 OUTP OUTN pecarry_dac
-rt0 TIN0 0 100
-rt1 TIN1 0 100
-rt2 TIN2 0 100
-rt3 TIN3 0 100
-rt4 TIN4 VDD 100
 
 * Clock, rising at 5 ns and every 10 ns after
 vclk CLKS 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
@@ -32,15 +25,6 @@ rd6 DS DIN6 100
 rd7 DS DIN7 100
 rd8 DS DIN8 100
 rd9 DS DIN9 100
-
-* Loads
-rp OUTP 0 100
-cp OUTP 0 0.5p
-rn OUTN 0 100
-cn OUTN 0 0.5p
-
-.nodeset v(IREF)=0.72 v(xdac.xcore.VBP1)={vdd-1.0} v(xdac.VBPC)={vdd-1.25} v(xdac.xcore.TOP1)=0.9 v(xdac.xcore.TOP2)={vdd-1.0}
-.nodeset v(xdac.xcore.DM1)=0.34 v(xdac.xcore.DM2)=0.34 v(xdac.VREG)=0.91 v(xdac.VH)=0.8
 
 * Start every latch at code 0
 * Left free, the operating point can put the latches at code 1023, and the step that follows at

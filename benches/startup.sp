@@ -1,6 +1,7 @@
 * Pecarry power-up
 
 .include spice/pecarry_dac.spice
+.include benches/macro.spice
 
 * Run settings
 * start_level is 0 for the power-up run, where supply, reference and data rise from 0 V over 1 us,
@@ -12,14 +13,6 @@ vdd VDD 0 pwl(0 {start_level*vdd} 1u {vdd})
 iref VDD IREF pwl(0 {start_level*10u} 1u 10u)
 rref IREF 0 20meg
 cref IREF 0 0.5p
-
-* Macro at trim code 16
-xdac VDD 0 IREF CLK DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 TIN0 TIN1 TIN2 TIN3 TIN4 OUTP OUTN pecarry_dac
-rt0 TIN0 0 100
-rt1 TIN1 0 100
-rt2 TIN2 0 100
-rt3 TIN3 0 100
-rt4 TIN4 VDD 100
 
 * Clock, a burst of clock_count rising edges from clock_delay
 * In the power-up run the burst ends at 1.04 us and the record runs 10 us past it.
@@ -38,15 +31,6 @@ rd6 DS DIN6 100
 rd7 DS DIN7 100
 rd8 DS DIN8 100
 rd9 DS DIN9 100
-
-* Loads
-rp OUTP 0 100
-cp OUTP 0 0.5p
-rn OUTN 0 100
-cn OUTN 0 0.5p
-
-.nodeset v(IREF)=0.72 v(xdac.xcore.VBP1)={vdd-1.0} v(xdac.VBPC)={vdd-1.25} v(xdac.xcore.TOP1)=0.9 v(xdac.xcore.TOP2)={vdd-1.0}
-.nodeset v(xdac.xcore.DM1)=0.34 v(xdac.xcore.DM2)=0.34 v(xdac.VREG)=0.91 v(xdac.VH)=0.8
 
 .options reltol=1e-4
 
