@@ -68,6 +68,28 @@ let full_scale = (high - low)/200*1e6
 echo worst_error_lsb = $&worst
 echo full_scale_ua = $&full_scale
 
+* Spread code 0 over its twelve visits
+let zero_visits = 0
+let zero_high = -1e9
+let zero_low = 1e9
+let index = 0
+while index < 32
+  if code[index] = 0
+    let zero_visits = zero_visits + 1
+    if out[index] gt zero_high
+      let zero_high = out[index]
+    end
+    if out[index] lt zero_low
+      let zero_low = out[index]
+    end
+  end
+  let index = index + 1
+end
+let memory = (zero_high - zero_low)/abs(lsb)
+if zero_visits = 12
+  echo memory_lsb = $&memory
+end
+
 * Check bit 9 headroom at code 1023
 meas tran bit9_source_vsd_v find source_vsd at=314n
 meas tran bit9_cascode_vsd_v find cascode_vsd at=314n

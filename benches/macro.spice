@@ -15,5 +15,5 @@ rn OUTN 0 100
 cn OUTN 0 0.5p
 
 * Start the operating point near its solution
-.nodeset v(IREF)=0.72 v(xdac.xcore.VBP1)={vdd-1.0} v(xdac.VBPC)={vdd-1.25} v(xdac.xcore.TOP1)=0.9 v(xdac.xcore.TOP2)={vdd-1.0}
-.nodeset v(xdac.xcore.DM1)=0.34 v(xdac.xcore.DM2)=0.34 v(xdac.VREG)=0.91 v(xdac.VH)=0.8
+.nodeset v(IREF)=0.89 v(xdac.xcore.VBP1)={vdd-1.0} v(xdac.VBPC)={vdd-1.25} v(xdac.xcore.TOP1)=0.7 v(xdac.xcore.TOP2)={vdd-1.0}
+.nodeset v(xdac.xcore.DM1)=0.2 v(xdac.xcore.DM2)=0.2 v(xdac.VREG)=0.72 v(xdac.VH)=0.8

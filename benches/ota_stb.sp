@@ -14,8 +14,8 @@ vprobe VREG GATE dc 0 ac 1
 iinj 0 GATE dc 0 ac 0
 
 * Start the operating point near its solution
-.nodeset v(IREF)=0.72 v(xcore.VBP1)={vdd-1.0} v(VBPC)={vdd-1.25} v(xcore.TOP1)=0.9 v(xcore.TOP2)={vdd-1.0}
-.nodeset v(xcore.DM1)=0.34 v(xcore.DM2)=0.34 v(VREG)=0.91 v(GATE)=0.91 v(VH)=0.8
+.nodeset v(IREF)=0.89 v(xcore.VBP1)={vdd-1.0} v(VBPC)={vdd-1.25} v(xcore.TOP1)=0.7 v(xcore.TOP2)={vdd-1.0}
+.nodeset v(xcore.DM1)=0.2 v(xcore.DM2)=0.2 v(VREG)=0.72 v(GATE)=0.72 v(VH)=0.8
 
 * Trim code 16
 rt0 T0 0 100

@@ -13,8 +13,12 @@ cref IREF 0 0.5p
 vclk CLKS 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
 rclk CLKS CLK 100
 
-* Code 0, then 1023 latched at 35 ns, then 0 latched at 95 ns
-vd DS 0 pwl(0 0 30n 0 30.2n {vdd} 90n {vdd} 90.2n 0)
+* Toggle full scale at 25, 35, 45 and 55 ns, then step to 1023 at 65 ns and hold
+* Toggle again at 125, 135, 145 and 155 ns, then step to 0 at 165 ns and hold
+* The toggles at 100 MS/s make a tail that builds up over back-to-back steps show in each measured
+* step. Each hold lasts 60 ns, long enough to give the true final value.
+vd DS 0 pwl(0 0 20n 0 20.2n {vdd} 30n {vdd} 30.2n 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0 60n 0 60.2n {vdd}
++ 120n {vdd} 120.2n 0 130n 0 130.2n {vdd} 140n {vdd} 140.2n 0 150n 0 150.2n {vdd} 160n {vdd} 160.2n 0)
 rd0 DS DIN0 100
 rd1 DS DIN1 100
 rd2 DS DIN2 100
@@ -39,17 +43,17 @@ rd9 DS DIN9 100
 .control
 set num_threads=1
 save v(OUTP) v(OUTN) v(CLK) v(VDD)
-tran 20p 155n 0 20p
+tran 20p 225n 0 20p
 let diff = v(OUTP) - v(OUTN)
 let half_vdd = v(VDD)[0]/2
 
 * Find the latching edges at the CLK pin
-meas tran edge_rise when v(CLK)=$&half_vdd rise=4
-meas tran edge_fall when v(CLK)=$&half_vdd rise=10
+meas tran edge_rise when v(CLK)=$&half_vdd rise=7
+meas tran edge_fall when v(CLK)=$&half_vdd rise=17
 
 * Take each final value over the last nanosecond before the next step
-meas tran final_high avg diff from=93.9n to=94.9n
-meas tran final_low avg diff from=153.9n to=154.9n
+meas tran final_high avg diff from=123.9n to=124.9n
+meas tran final_low avg diff from=223.9n to=224.9n
 
 * Find the last point outside 0.5 LSB in each record
 * A record still outside the band at its end, or never outside it (a dead output), reads as its
@@ -59,8 +63,8 @@ let starts = vector(2)
 let starts[0] = edge_rise
 let starts[1] = edge_fall
 let ends = vector(2)
-let ends[0] = 94.9e-9
-let ends[1] = 154.9e-9
+let ends[0] = 124.9e-9
+let ends[1] = 224.9e-9
 let finals = vector(2)
 let finals[0] = final_high
 let finals[1] = final_low

@@ -4,97 +4,97 @@
 
 * A2 reference, 4 units on the 128 uA of CM12
 xs_ref1 s_ref1 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_ref1 TOP2 VBPC s_ref1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_ref1 TOP2 VBPC s_ref1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_ref2 s_ref2 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_ref2 TOP2 VBPC s_ref2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_ref2 TOP2 VBPC s_ref2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_ref3 s_ref3 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_ref3 TOP2 VBPC s_ref3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_ref3 TOP2 VBPC s_ref3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_ref4 s_ref4 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_ref4 TOP2 VBPC s_ref4 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_ref4 TOP2 VBPC s_ref4 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 
 * A2 bit 5, 1 unit(s)
 xs_b5_1 s_b5_1 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b5_1 X5 VBPC s_b5_1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b5_1 X5 VBPC s_b5_1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 
 * A2 bit 6, 2 unit(s)
 xs_b6_1 s_b6_1 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b6_1 X6 VBPC s_b6_1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b6_1 X6 VBPC s_b6_1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b6_2 s_b6_2 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b6_2 X6 VBPC s_b6_2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b6_2 X6 VBPC s_b6_2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 
 * A2 bit 7, 4 unit(s)
 xs_b7_1 s_b7_1 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b7_1 X7 VBPC s_b7_1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b7_1 X7 VBPC s_b7_1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b7_2 s_b7_2 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b7_2 X7 VBPC s_b7_2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b7_2 X7 VBPC s_b7_2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b7_3 s_b7_3 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b7_3 X7 VBPC s_b7_3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b7_3 X7 VBPC s_b7_3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b7_4 s_b7_4 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b7_4 X7 VBPC s_b7_4 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b7_4 X7 VBPC s_b7_4 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 
 * A2 bit 8, 8 unit(s)
 xs_b8_1 s_b8_1 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b8_1 X8 VBPC s_b8_1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b8_1 X8 VBPC s_b8_1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b8_2 s_b8_2 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b8_2 X8 VBPC s_b8_2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b8_2 X8 VBPC s_b8_2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b8_3 s_b8_3 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b8_3 X8 VBPC s_b8_3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b8_3 X8 VBPC s_b8_3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b8_4 s_b8_4 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b8_4 X8 VBPC s_b8_4 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b8_4 X8 VBPC s_b8_4 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b8_5 s_b8_5 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b8_5 X8 VBPC s_b8_5 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b8_5 X8 VBPC s_b8_5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b8_6 s_b8_6 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b8_6 X8 VBPC s_b8_6 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b8_6 X8 VBPC s_b8_6 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b8_7 s_b8_7 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b8_7 X8 VBPC s_b8_7 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b8_7 X8 VBPC s_b8_7 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b8_8 s_b8_8 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b8_8 X8 VBPC s_b8_8 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b8_8 X8 VBPC s_b8_8 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 
 * A2 bit 9, 16 unit(s)
 xs_b9_1 s_b9_1 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_1 X9 VBPC s_b9_1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_1 X9 VBPC s_b9_1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_2 s_b9_2 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_2 X9 VBPC s_b9_2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_2 X9 VBPC s_b9_2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_3 s_b9_3 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_3 X9 VBPC s_b9_3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_3 X9 VBPC s_b9_3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_4 s_b9_4 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_4 X9 VBPC s_b9_4 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_4 X9 VBPC s_b9_4 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_5 s_b9_5 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_5 X9 VBPC s_b9_5 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_5 X9 VBPC s_b9_5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_6 s_b9_6 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_6 X9 VBPC s_b9_6 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_6 X9 VBPC s_b9_6 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_7 s_b9_7 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_7 X9 VBPC s_b9_7 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_7 X9 VBPC s_b9_7 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_8 s_b9_8 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_8 X9 VBPC s_b9_8 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_8 X9 VBPC s_b9_8 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_9 s_b9_9 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_9 X9 VBPC s_b9_9 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_9 X9 VBPC s_b9_9 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_10 s_b9_10 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_10 X9 VBPC s_b9_10 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_10 X9 VBPC s_b9_10 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_11 s_b9_11 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_11 X9 VBPC s_b9_11 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_11 X9 VBPC s_b9_11 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_12 s_b9_12 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_12 X9 VBPC s_b9_12 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_12 X9 VBPC s_b9_12 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_13 s_b9_13 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_13 X9 VBPC s_b9_13 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_13 X9 VBPC s_b9_13 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_14 s_b9_14 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_14 X9 VBPC s_b9_14 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_14 X9 VBPC s_b9_14 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_15 s_b9_15 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_15 X9 VBPC s_b9_15 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_15 X9 VBPC s_b9_15 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 xs_b9_16 s_b9_16 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_b9_16 X9 VBPC s_b9_16 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ two fingers share the drain, less VDD junction on X
+xc_b9_16 X9 VBPC s_b9_16 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
 
 * Dummies
 xs_d1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ unit size, array edge
-xc_d1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ unit size, array edge
+xc_d1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ unit size, array edge
 xs_d2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ unit size, array edge
-xc_d2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ unit size, array edge
+xc_d2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ unit size, array edge
 xs_d3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ unit size, array edge
-xc_d3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ unit size, array edge
+xc_d3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ unit size, array edge
 xs_d4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ unit size, array edge
-xc_d4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ unit size, array edge
+xc_d4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ unit size, array edge
 xs_d5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ unit size, array edge
-xc_d5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32 $ unit size, array edge
+xc_d5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ unit size, array edge
 
 * Gate line decoupling
 xcbp TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ keeps the A2 line on VDD under ripple

@@ -13,10 +13,10 @@ xinp MIRROR INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80
 xinn OUT INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xinp
 
 * Load the pair with a mirror
-xloadin MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vgs near VREG nulls the systematic offset
-xloadout OUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xloadin
+xloadin MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Vgs near VREG, so the pair sees equal drains and the systematic offset stays small
+xloadout OUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xloadin
 
 * Compensate the output
-xcc OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pF for 76 deg phase margin
+xcc OUT VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, swamps the ripple that M2c couples in from TOP2
 
 .ends pecarry_ota

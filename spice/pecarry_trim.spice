@@ -45,18 +45,32 @@ xc3 n3 VBPC q3 VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=1 ad=1.28 as=1.28 pd=9.38
 xc4 n4 VBPC q4 VDD sky130_fd_pr__pfet_01v8_lvt w=8.8 l=1 ad=2.55 as=2.55 pd=18.18 ps=18.18 $ four A1 cascodes wide
 
 * Steering, into TOP1 when the bit is set
-xst0 TOP1 TB0 n0 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, on at TOP1 0.9 V ss_cold with its body effect
+xst0 TOP1 TB0 n0 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, fully on at TOP1 despite its body effect
 xsd0 VSS T0 n0 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dump path, same size
-xst1 TOP1 TB1 n1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, on at TOP1 0.9 V ss_cold with its body effect
+xst1 TOP1 TB1 n1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, fully on at TOP1 despite its body effect
 xsd1 VSS T1 n1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dump path, same size
-xst2 TOP1 TB2 n2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, on at TOP1 0.9 V ss_cold with its body effect
+xst2 TOP1 TB2 n2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, fully on at TOP1 despite its body effect
 xsd2 VSS T2 n2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dump path, same size
-xst3 TOP1 TB3 n3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, on at TOP1 0.9 V ss_cold with its body effect
+xst3 TOP1 TB3 n3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, fully on at TOP1 despite its body effect
 xsd3 VSS T3 n3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dump path, same size
-xst4 TOP1 TB4 n4 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, on at TOP1 0.9 V ss_cold with its body effect
+xst4 TOP1 TB4 n4 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, fully on at TOP1 despite its body effect
 xsd4 VSS T4 n4 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dump path, same size
+
+* Zero point, four A1 units taken out of TOP1
+* The offset is mirrored from A1-matched sources so that code 16 stays zero at every corner.
+xs5a q5 VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ A1 unit
+xs5b q5 VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ A1 unit
+xs5c q5 VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ A1 unit
+xs5d q5 VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ A1 unit
+xc5 ZERO VBPC q5 VDD sky130_fd_pr__pfet_01v8_lvt w=8.8 l=1 ad=2.55 as=2.55 pd=18.18 ps=18.18 $ four A1 cascodes wide
+xmz1 ZERO ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M1 density, so its Vds equals TOP1 at every corner
+xmz2 TOP1 ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copies the diode 1:1
+
+* CM12 gate decoupling
+xct1 TOP1 VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, halves the supply ripple that A11 puts on TOP1
 
 * Wire loads
 cw0 TOP1 VSS 30f
 cw1 VBP1 VSS 20f
+cw2 ZERO VSS 10f
 .ends pecarry_trim
