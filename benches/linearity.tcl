@@ -19,6 +19,19 @@ set out [open $deck w]
 puts $out "* Pecarry static current path"
 puts $out ".include $::env(SIGNOFF_HEADER)"
 puts $out ".include $::env(SIGNOFF_NETLIST)"
+
+# Add the schematic of every block the netlist lacks
+# A configuration that lists one drawn block hands over only its extraction, so the rest of the
+# current path comes from the project's schematics.
+set channel [open $::env(SIGNOFF_NETLIST) r]
+set netlist [read $channel]
+close $channel
+foreach block {pecarry_bias pecarry_lsb pecarry_trim pecarry_ota pecarry_msb pecarry_switch} {
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$block\\s" $netlist]} {
+        puts "linearity: $block from its schematic"
+        puts $out ".include [file normalize spice/$block.spice]"
+    }
+}
 puts $out ".include [file normalize spice/pecarry_dac.spice]"
 puts $out {
 vdd VDD 0 {vdd}
@@ -29,8 +42,8 @@ cref IREF 0 0.5p
 xcore VDD 0 IREF T0 T1 T2 T3 T4 VREG VREG VBPC VH X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 pecarry_core
 rp OUTP 0 100
 rn OUTN 0 100
-.nodeset v(IREF)=0.72 v(xcore.VBP1)={vdd-1.0} v(VBPC)={vdd-1.25} v(xcore.TOP1)=0.9 v(xcore.TOP2)={vdd-1.0}
-.nodeset v(xcore.DM1)=0.34 v(xcore.DM2)=0.34 v(VREG)=0.91 v(VH)=0.8
+.nodeset v(IREF)=0.89 v(xcore.VBP1)={vdd-1.0} v(VBPC)={vdd-1.25} v(xcore.TOP1)=0.7 v(xcore.TOP2)={vdd-1.0}
+.nodeset v(xcore.DM1)=0.2 v(xcore.DM2)=0.2 v(VREG)=0.72 v(VH)=0.8
 .options reltol=1e-6 vntol=1e-9 abstol=1e-13
 }
 puts $out "* Switch gates, each tied through 100 ohm to VSS (on) or to the off-level rail VH"

@@ -3,7 +3,7 @@
 .subckt pecarry_core VDD VSS IREF T0 T1 T2 T3 T4 VREG GATE VBPC VH X0 X1 X2 X3 X4 X5 X6 X7 X8 X9
 
 * Bias and CS1 core
-xbias VDD VSS IREF VBPC VH VBP1 TOP1 NOTA pecarry_bias
+xbias VDD VSS IREF VBPC VH VBP1 NOTA pecarry_bias
 xlsb VDD VSS VBP1 VBPC TOP1 DM1 DM2 GATE TOP2 X0 X1 X2 X3 X4 pecarry_lsb
 xtrim VDD VSS VBP1 VBPC T0 T1 T2 T3 T4 TOP1 pecarry_trim
 
@@ -12,6 +12,20 @@ xtrim VDD VSS VBP1 VBPC T0 T1 T2 T3 T4 TOP1 pecarry_trim
 * for its stability bench. The top level joins them.
 xota VDD VSS NOTA DM1 DM2 VREG pecarry_ota
 xmsb VDD VSS TOP2 VBPC X5 X6 X7 X8 X9 pecarry_msb
+
+* Wire loads from the LSB core's edge
+cwx0 X0 VSS 10f
+cwx1 X1 VSS 10f
+cwx2 X2 VSS 10f
+cwx3 X3 VSS 10f
+cwx4 X4 VSS 10f
+cwtop1 TOP1 VSS 10f
+cwdm1 DM1 VSS 10f
+cwdm2 DM2 VSS 10f
+cwgate GATE VSS 10f
+cwtop2 TOP2 VSS 20f
+cwvbp1 VBP1 VSS 10f
+cwvbpc VBPC VSS 20f
 .ends pecarry_core
 
 .subckt pecarry_dac VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 T0 T1 T2 T3 T4 OUTP OUTN

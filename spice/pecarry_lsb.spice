@@ -174,48 +174,112 @@ xc_r31 TOP1 VBPC s_r31 VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64
 xs_r32 s_r32 VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ 31 um2 for 0.9 % sigma at 1 uA
 xc_r32 TOP1 VBPC s_r32 VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit cascode, small drain junction
 
-* Dummies
-xs_d1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xc_d1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xs_d2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xc_d2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xs_d3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xc_d3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xs_d4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xc_d4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xs_d5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xc_d5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xs_d6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xc_d6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xs_d7 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xc_d7 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xs_d8 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
-xc_d8 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, array edge
+* Dummies: a ring around the array and a pair beside its centre
+xs_d1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d7 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d7 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d8 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d8 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d9 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d9 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d10 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d10 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d11 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d11 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d12 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d12 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d13 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d13 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d14 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d14 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d15 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d15 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d16 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d16 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d17 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d17 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d18 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d18 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d19 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d19 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d20 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d20 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d21 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d21 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d22 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d22 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d23 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d23 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d24 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d24 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d25 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d25 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d26 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d26 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d27 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d27 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d28 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d28 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d29 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d29 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d30 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d30 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d31 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d31 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d32 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d32 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d33 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d33 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d34 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d34 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d35 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d35 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d36 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d36 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d37 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d37 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d38 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d38 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d39 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d39 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d40 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d40 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d41 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d41 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xs_d42 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+xc_d42 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
 
 * CM12 input, M1 with its cascode
-xm1 D1 TOP1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 200 um2 at gm/Id near 6 for 0.13 % ratio sigma
-xm1c TOP1 TOP1 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ lvt and wide, holds D1 near M1's Vdsat
+xm1 D1 TOP1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 um2 at a W/L of 8, so TOP1 stays near 0.68 V hot, 0.23 % ratio sigma
+xm1c TOP1 TOP1 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=2 ad=17.4 as=8.7 pd=121.16 ps=60.58 $ lvt and wide, holds D1 near M1's Vdsat, drawn as two 30 um fingers
 
 * CM12 output, M2 as four M1 units
-xm2a D2 TOP1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ M1 unit
-xm2b D2 TOP1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ M1 unit
-xm2c D2 TOP1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ M1 unit
-xm2d D2 TOP1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ M1 unit
-xm2cas TOP2 VREG D2 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ lvt and wide, keeps VREG low for the OTA pair
+xm2a D2 TOP1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ M1 unit
+xm2b D2 TOP1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ M1 unit
+xm2c D2 TOP1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ M1 unit
+xm2d D2 TOP1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ M1 unit
+xm2cas TOP2 VREG D2 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=5 ad=34.8 as=34.8 pd=241.74 ps=241.74 $ lvt and wide, keeps VREG low for the OTA pair, drawn as five 40 um fingers
 
-* Gate line decoupling
-xcbp VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ keeps the A1 line on VDD under ripple
+* CM12 row ends
+xmd1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ M1 unit size, row end
+xmd2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ M1 unit size, row end
 
-* Wire loads
-cw0 X0 VSS 15f
-cw1 X1 VSS 15f
-cw2 X2 VSS 20f
-cw3 X3 VSS 25f
-cw4 X4 VSS 35f
-cw5 TOP1 VSS 60f
-cw6 D1 VSS 15f
-cw7 D2 VSS 20f
-cw8 VREG VSS 20f
-cw9 VBP1 VSS 60f
-cw10 VBPC VSS 60f
+* Gate line decoupling over the array
+xcbp1 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=10 $ keeps the A1 line on VDD under ripple, one of three over the row pairs
+xcbp2 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=10 $ keeps the A1 line on VDD under ripple, one of three over the row pairs
+xcbp3 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=10 $ keeps the A1 line on VDD under ripple, one of three over the row pairs
+xcbc1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=10 $ holds the cascode gates to VDD under ripple, one of three over the row pairs
+xcbc2 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=10 $ holds the cascode gates to VDD under ripple, one of three over the row pairs
+xcbc3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=10 $ holds the cascode gates to VDD under ripple, one of three over the row pairs
 .ends pecarry_lsb
