@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, worked concrete cases through it by hand, and reported each fault with its failing case. The figures in the failing cases are those hand calculations from the kit's model parameters, not simulations. The table keeps every finding, the fix that the plan took and the test or run in this project that covers it. A second reading of the plan and the specification later added two verification cases, which are at the end of the table.
+The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, worked concrete cases through it by hand, and reported each fault with its failing case. The figures in the failing cases are those hand calculations from the kit's model parameters, not simulations. The table keeps every finding, the fix that the plan took and the test or run in this project that covers it. A second reading of the plan and the specification later added two verification cases (rows 12 and 13). Rows 14 to 21 come from the review of the first whole circuit, which worked from its netlists and from runs at the corners, at crossings and at scratch operating points. Their failing-case figures are from those runs.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,43 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
      - blocks function
      - The function bench prints the full-scale current from codes 0 and 1023 with its sign, held by the project's full_scale row to 972 to 1074 uA.
      - full_scale row of the project at every corner
+   * - 14
+     - VH drooped on large steps and recovered with a time constant near 10 ns, and the output followed it. At tt, code 0 spread over 0.48 LSB across its twelve visits in the function bench, and code 992 after 1023 to 31 read 0.75 LSB high 5 ns after its edge.
+     - costs margin at every corner
+     - The off switches' overlap capacitance couples dVH/dt onto the outputs (Design notes, section "Output followed the off-level rail for 10 ns after large steps"). The VH follower runs at 200 uA, its gate line has 2 pF to VSS, and its sink is cascoded. The function bench prints memory_lsb, the spread of code 0 over its visits.
+     - memory row of the project (at most 0.1 LSB) at every corner
+   * - 15
+     - At ss, 1.62 V, -40 C with low passives, settling took 7.57 ns against 6 ns, with VH 80 mV down and recovering slowly.
+     - blocks settling at a crossing
+     - Repaired with row 14. The case is the project's fourth corner, ss_cold_low, so every row without a corner list runs there.
+     - settling, function, ripple, startup and ota_stb at ss_cold_low in CI
+   * - 16
+     - The settling bench stepped from 30 ns of rest, so tails that add up over back-to-back steps were not seen.
+     - lets row 14 through
+     - Each measured step follows four full-scale toggles at 100 MS/s. On the circuit before the row 14 repair this bench gave 7.89 ns at tt.
+     - settling at every corner
+   * - 17
+     - At 1.62 V and 110 C the A11 cascodes and the trim's bit-4 cascode sat 0.10 to 0.13 V inside triode, because TOP1 was 0.89 V. The trimmed carry over ten seeds reached 0.30 LSB at ff.
+     - costs margin
+     - M1 and the M2 units are 40 um by 5 um (W/L of 8 instead of 2), which puts TOP1 near 0.68 V hot. Every A11, trim and A1 bit cascode keeps at least 0.10 V above Vdsat at 1.62 V and 110 C.
+     - dnl_carry_trimmed_hot_low and dnl_carry_untrimmed_hot_low rows of the project, ten seeds in each process at 1.62 V and 110 C
+   * - 18
+     - The trim's zero point was four A1 units minus an NMOS sink off IREF, 3.72 uA instead of 4 at tt with a ratio drifting from 0.89 to 0.96 over the corners. The bias sinks sat just inside triode.
+     - costs margin
+     - The offset is four A1 units mirrored 1:1 by NMOS at M1's density (pecarry_trim). A resistor between the cascode and mirror gate lines keeps the sinks 0.11 V or more out of triode (pecarry_bias). The OTA load was widened, which removed most of the hot carry. The nominal die's untrimmed carry is 0.066 LSB or less at every corner.
+     - linearity bench with no mismatch at every corner (Design notes, section "Trim zero point drifted with the NMOS sink"); dnl_carry_trimmed
+   * - 19
+     - Supply ripple at ss_cold gave 0.43 LSB against 0.5, with the bit nodes near 0.45 pF to VDD, VBP1 moving 156 uV and VH 34 mV, and 30 fF of bit-line routing to VDD enough to fail the row.
+     - would block the extracted ripple row
+     - The ripple reached the outputs mainly through CS2 (M2c's overlap to the swinging TOP2, and TOP1). The OTA compensation is 4 pF, TOP1 has 2 pF to VSS, VBPC has a second capacitor, the A2 cascodes are 16 um wide, and VH's gate line has 2 pF to VSS. In the layout the bit lines run between the n-wells. VH's replica mirror still leaves saturation at ss_cold. An AC run with VH held ideal moved the figure by 0.014 LSB, so it was left.
+     - supply_ripple at every corner with the extracted core
+   * - 20
+     - The on switches of bits 0 to 5 sit 16 to 136 mV inside triode at ff_hot, and the off switches leak 35 nA (87 nA at ff, 1.62 V, 110 C).
+     - minor
+     - None. No row moves. A higher bit node is the fix if a later change needs one.
+     - function and ripple at ff_hot; the crossings
+   * - 21
+     - CM12's source return moves the untrimmed carry by about 0.027 LSB per ohm, which a capacitance-only extraction does not see.
+     - minor
+     - M1 and the four M2 units share one source bar with equal straps, and VSS enters at its centre under M1. A hand estimate puts the M2 straps within 0.27 ohm of M1's, about 0.007 LSB, which the 25 C trim removes.
+     - not covered by a run, because the extraction holds no resistance

@@ -192,7 +192,8 @@ proc ::crossings::page {runs} {
             nominal die without mismatch."
     }
     append text " Limit and Status are given where signoff judged a row at that corner, as signoff\
-        printed them."
+        printed them. The LSB core runs from its extracted layout and every other block from its\
+        schematic, and signoff calls such a run \"on the schematic\" while any block is one."
     lappend lines $text ""
     lappend lines "$failures of the [llength $runs] runs failed or printed no figure, and $missed of the\
         $row_count rows missed the limit or gave no value."

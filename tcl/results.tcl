@@ -35,5 +35,5 @@ foreach path $argv {
 puts [format "%-40s %14s  %s" Figure Value Run]
 foreach row $rows {
     lassign $row name value corner
-    puts [format "%-40s %14s  %s" $name $value "signoff sim, $corner, schematic"]
+    puts [format "%-40s %14s  %s" $name $value "signoff sim, $corner, LSB core extracted"]
 }

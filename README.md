@@ -18,36 +18,39 @@ The five LSBs come from array A1 of 1 uA units (CS1). The five MSBs come from ar
                       +-> [driver] x10 (on level VSS, off level VH) <+
 ```
 
-## Results at typical
+## Results
 
-Every figure below comes from the schematic, that is the transistors of every block with their junction areas and estimated wire loads, simulated in ngspice at the typical corner (tt, 1.8 V, 25 C). Each was made by `signoff sim signoff/pecarry.toml BENCH --corner tt`, and the Run column names the bench. Rows under mismatch give the worst of the ten fixed seeds.
+The figures below are the worst over the corners and mismatch seeds of each row, as printed by `signoff run signoff/pecarry.toml` and `signoff run signoff/pecarry_lsb.toml` on this tree. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and the project's own ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each of their corners. The LSB core pecarry_lsb (A1, A11, CM12 and their decoupling) is simulated from its extracted layout in every row, and every other block from its schematic with junction areas and estimated wire loads. The Run column names the bench.
 
-| Row | Figure at tt | Limit | Run |
-|---|---|---|---|
-| Whole DAC at 100 MS/s, settled error from the endpoint line (function_tt, function) | 0.53 LSB | at most 1.0 LSB | function, schematic |
-| Full-scale current from codes 0 and 1023 (full_scale, the project's own row) | 1034.5 uA | 972 to 1074 uA | function, schematic |
-| Bit-9 source and cascode Vsd at code 1023 | 0.51 V and 0.67 V | | function, schematic |
-| Power-up settling after the 1 us ramp (startup) | 3.19 us | at most 10 us | startup, schematic |
-| Full scale after power-up, from its own operating point (startup_full_scale, the project's own row) | 1034.2 uA | 972 to 1074 uA | startup, schematic |
-| Major-carry DNL after trim, ten seeds (dnl_carry_trimmed) | 0.11 LSB | at most 0.7 LSB | linearity, schematic |
-| Major-carry DNL before trim, ten seeds (dnl_carry_untrimmed, stretch) | 0.37 LSB | at most 1.0 LSB | linearity, schematic |
-| Full-scale step settling to 0.5 LSB (settling) | 1.69 ns | at most 6.0 ns | settling, schematic |
-| Output error under 50 mV, 10 MHz supply ripple (supply_ripple) | 0.33 LSB | at most 0.5 LSB | ripple, schematic |
-| Phase margin of the CS2 equalising loop (ota_phase_margin) | 77.5 deg | at least 55 deg | ota_stb, schematic |
-| Input pair Vsd minus Vdsat of the OTA | 0.37 V | | ota_stb, schematic |
-| Power with random codes at 100 MS/s (power) | 2.55 mW | at most 5.0 mW | power, schematic |
-| INL after trim (inl_trimmed), model against transistors on the carry (model_carry_agreement), SFDR (sfdr, stretch) | not measured | | the real-number model is not built yet |
-| Register logic bench, reset test, route and slack (logic rows) | not measured | | pecarry_ctrl is not built yet |
+| Row | Worst | Where | Limit | Run |
+|---|---|---|---|---|
+| Whole DAC at 100 MS/s, settled error from the endpoint line (function_tt, function) | 0.128 LSB | ff_hot | at most 1.0 LSB | function |
+| Full-scale current from codes 0 and 1023 (full_scale, the project's own row) | 1023.7 to 1025.0 uA | | 972 to 1074 uA | function |
+| Spread of code 0 over its twelve visits (memory, the project's own row) | 0.043 LSB | ff_hot | at most 0.1 LSB | function |
+| Power-up settling after the 1 us ramp (startup) | 3.93 us | ss_cold | at most 10 us | startup |
+| Full scale after power-up, from its own operating point (startup_full_scale, the project's own row) | 1023.7 to 1025.1 uA | | 972 to 1074 uA | startup |
+| Major-carry DNL after trim, ten seeds (dnl_carry_trimmed) | 0.181 LSB | ff_hot | at most 0.7 LSB | linearity |
+| The same at 1.62 V and 110 C in each process (dnl_carry_trimmed_hot_low, the project's own row) | 0.156 LSB | ff | at most 0.7 LSB | linearity |
+| The same at ss_cold_low (dnl_carry_trimmed_low, the project's own row) | 0.117 LSB | ss_cold_low | at most 0.7 LSB | linearity |
+| Major-carry DNL before trim, ten seeds (dnl_carry_untrimmed, stretch) | 0.452 LSB | ss_cold | at most 1.0 LSB | linearity |
+| Full-scale step settling to 0.5 LSB after four full-scale toggles (settling) | 3.44 ns | ss_cold_low | at most 6.0 ns | settling |
+| Output error under 50 mV, 10 MHz supply ripple (supply_ripple) | 0.350 LSB | ss_cold_low | at most 0.5 LSB | ripple |
+| Phase margin of the CS2 equalising loop (ota_phase_margin) | 82.0 deg | ss_cold_low | at least 55 deg | ota_stb |
+| Power with random codes at 100 MS/s (power, tt only) | 2.86 mW | tt | at most 5.0 mW | power |
+| INL after trim (inl_trimmed), model against transistors on the carry (model_carry_agreement), SFDR (sfdr, stretch) | not measured | | | the real-number model is not built yet |
+| Register logic bench, reset test, route and slack (logic rows) | not measured | | | pecarry_ctrl is not built yet |
 
-The same benches run at ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 110 C) in `signoff run`. The rows that are not measured yet, and the parts not built yet, are listed in signoff/pending with their reasons.
+The drawn core passes both DRC decks with no error and matches its schematic in LVS. Its area is 23,927 um2 (253.6 um by 94.35 um), the figure pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`, and a picture of it is kept in doc/. The crossings outside CI (low supply hot, and passives against transistors) are on the Crossings page in doc/, which `make crossings` writes. The rows that are not measured yet, and the parts not built yet, are listed in signoff/pending with their reasons.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | runs the whole DAC at 100 MS/s at tt (function bench) and the trim of the nominal die (linearity bench without mismatch), then prints their figures as a table |
-| `make check` | runs the Tcl tests, then `signoff run signoff/pecarry.toml`, then prints signoff/pending |
+| `make layout` | draws the LSB core with its Magic script into build/layout/pecarry_lsb.gds |
+| `make check` | runs the Tcl tests, builds the layout, then `signoff run` on signoff/pecarry_lsb.toml and on signoff/pecarry.toml, then prints signoff/pending |
+| `make crossings` | runs six benches once at each crossing outside CI (about an hour of CPU on 6 cores) and writes the Crossings page in doc/ |
 
 ## Tools
 
-The project needs ngspice 45, tclsh 8.6 with tcllib, and `signoff`, the sign-off command installed on the machine. Only the last line SIGNOFF PASS of `signoff run` means signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice 45, tclsh 8.6 with tcllib, Magic with sky130A in $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. Only the last line SIGNOFF PASS of `signoff run` means signed off. SIGNOFF OPEN means that every failure is on the pending list.

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep each design failure met while the first circuit of Pecarry was built, with its cause and the fix that was taken. Figures come from `signoff sim` runs on the schematic at the corner named, with the bench named where it is one of the project's. The first four failures were met before the benches took their present form, and their figures are from those earlier runs.
+These notes keep each design failure met while Pecarry was built, with its cause and the fix that was taken. Figures come from `signoff sim` runs on the schematic at the corner named, with the bench named where it is one of the project's, unless a note names another run. The first four failures were met before the benches took their present form, and their figures are from those earlier runs.
 
 ## Operating point of the whole DAC did not converge
 
@@ -29,3 +29,43 @@ The first run of the settling bench at ff_hot took 6.55 ns against the 6 ns of t
 ## Slow tail seen only at the default solver tolerance
 
 The first drafts of the startup bench, at tt and the default reltol of 1e-3, showed a tail of about 0.6 LSB that lasted 2 us after code 1023 was loaded, and the A1 gate line VBP1 drifted by 0.5 mV during it. A 2.5 us scratch run of the whole DAC at tt (signoff sim, reltol 1e-4, every bias line saved) showed no such tail. The output stayed within 0.1 uV of its final value from 115 ns after the step, and VBP1 moved by at most 10 uV. A tolerance of 1e-3 on a gate line near 0.8 V is of the order of a millivolt, which is about 0.5 LSB at full scale, so a bench that resolves 100 uV must tighten it. The two runs also differed in how code 1023 was loaded, so the tail is taken to be numerical without a run that separates the two causes. The function and startup benches now run at reltol 1e-4, as the settling and ripple benches do, and at 1e-4 the held run of the startup bench moves by less than its 5 uV limit between 4 and 5 us at every corner.
+
+## Output followed the off-level rail for 10 ns after large steps
+
+On the first circuit, code 0 read differently on each of its twelve visits in the function bench, and the spread grew with the size of the step before it. The path from VH to the outputs is the overlap capacitance of the off switches. Every off gate sits on VH, so while VH recovers from a droop, its slope is coupled through gate-to-drain overlap onto the off-side output and through gate-to-source overlap onto the bit node, which the on switch passes to the other output. The error tracks dVH/dt, about 0.085 LSB per mV/ns in these runs, and not the level of VH.
+
+Four scratch copies of the function bench at tt (`signoff sim` on a configuration under build/) separated the causes. With the VH sink xmn6 fed from its own ideal gate voltage, the code-0 spread stayed at 0.477 LSB, so coupling into the input mirror was not the path. With VH held by an ideal source, it fell to 0.0035 LSB. The follower ran at 20 uA, so its small-signal time constant on the 4 pF rail was near 7 ns. Its gate line vgh, a replica node of about 100 kohm, was also pulled down through the follower's gate-source capacitance and recovered slowly. With the follower at 60 uA and 2 pF on vgh the spread was 0.035 LSB, and at 120 uA it was 0.011 LSB.
+
+The follower now runs at 200 uA with 2 pF from vgh to VSS, and its sink is cascoded so that VH steps stay off the mirror gates. A copy of the function bench at tt that also saves VH shows a 52 mV droop recovering with a time constant near 1.3 ns, the code-0 spread at 0.019 LSB and the worst error at 0.020 LSB. In `signoff run signoff/pecarry.toml`, with the LSB core extracted, the memory row reads 0.027 LSB at tt, 0.025 at ss_cold, 0.043 at ff_hot and 0.022 at ss_cold_low.
+
+## Settling slowed to 7.9 ns once the steps came back to back
+
+The settling bench now toggles full scale four times at 100 MS/s before each measured step. On the circuit with the 20 uA follower this gave 7.89 ns at tt, because VH had not recovered from one step before the next. With the follower at 100 uA the settling bench gave 4.03 ns at tt, 4.08 ns at ss_cold, 3.99 ns at ff_hot and 4.17 ns at ss_cold_low, and with 200 uA 3.48 ns at tt and ff_hot (`signoff sim`, schematic). With the LSB core extracted, `signoff run signoff/pecarry.toml` gives 3.12 ns at tt, 3.37 at ss_cold, 2.72 at ff_hot and 3.44 at ss_cold_low. What is left after 3 ns is the VH recovery seen through the off switches.
+
+## A11 cascodes in triode hot at low supply
+
+At 1.62 V and 110 C, TOP1 sat at 0.89 V, because M1 ran at a W/L of 2 with a Vdsat near 0.4 V hot. That left the A11 cascodes 0.13 V inside triode (scratch operating point, ff, 1.62 V, 110 C). M1 and the M2 units are now 40 um by 5 um, the same area at four times the W/L. TOP1 fell to 0.675 V, and the A11 cascodes keep 0.104 V above Vdsat and the trim's bit-4 cascode 0.118 V at ff, 1.62 V and 110 C. The ratio sigma of the mirror rises from about 0.13 % to 0.23 %, which the 25 C trim removes.
+
+## Trim zero point drifted with the NMOS sink
+
+The trim offset of 4 uA came from an NMOS sink mirrored off IREF, while the trim steps come from A1 units. The two track only through the bias chain, and the sink sat in triode. The offset is now four A1 units mirrored 1:1 by NMOS devices at M1's current density, so the diode's Vds equals TOP1 at every corner. With the OTA load change below, the nominal die's untrimmed carry from the linearity bench with no mismatch is 0.012 LSB at tt, 0.030 at ss_cold, 0.066 at ff_hot and 0.030 at ss_cold_low, and 0.011, 0.004 and 0.042 LSB at 1.62 V and 110 C in tt, ss and ff.
+
+## Bias sinks in triode
+
+The input diode was self-cascoded, with the cascode gates on the mirror gate line. The sink's margin is then the threshold difference between the standard and lvt devices, less the cascode's overdrive and body effect, which came to -0.02 to -0.04 V. A 15 kohm res_high_po resistor now carries the input current between the cascode gates and the mirror gates, so every cascoded sink sits 0.11 to 0.17 V above Vdsat (scratch operating points at tt, ss_cold, ff_hot and ff at 1.62 V and 110 C). The IREF pin moves up to about 0.9 V.
+
+## Hot carry moved with the OTA's systematic offset
+
+After the CM12 resize, the linearity bench with no mismatch gave a carry of 0.12 LSB at ff_hot. M1 and M2 sit at the edge of saturation, so the 2 mV that the OTA left between D1 and D2 at ff_hot moved the copy ratio. The offset came from the load mirror, whose diode sat 0.2 V above VREG. The loads are now 6 um wide instead of 2 um, and the hot carry fell to 0.066 LSB.
+
+## Supply ripple reached the outputs mainly through CS2
+
+The ripple bench gave 0.43 LSB at ss_cold on the first circuit. An AC run at 10 MHz of the analog core and switches at code 1023 (a scratch bench, within 10 % of the transient figure) showed that most of the error was A2 current, through the CS2 generator. TOP2 follows VDD, so M2c's gate-drain overlap couples the whole supply ripple into VREG, and D2 follows VREG. TOP1 also carries the ripple that A11's drains inject. Narrowing the A2 cascodes from 40 um to 16 um reduced the bit-node capacitance to VDD, but a further cut to 8 um raised the AC figure from 0.33 to 0.43 LSB, because that path partly cancels the others, so 16 um was kept. The OTA compensation capacitor went from 1.5 pF to 4 pF, TOP1 got 2 pF to VSS, and VBPC got a second capacitor to VDD. On the schematic, with the follower still at 100 uA, the ripple bench then gave 0.289 LSB at ss_cold, 0.199 at tt and 0.155 at ff_hot. With the LSB core extracted, `signoff run signoff/pecarry.toml` gives 0.236 LSB at tt, 0.340 at ss_cold, 0.184 at ff_hot and 0.350 at ss_cold_low. The extraction adds about 20 fF from TOP1 to VDD and couples VBP1 to the bit lines, and VBP1 then moves about 0.45 mV against VDD instead of 0.1 mV. The phase margin of the CS2 loop rose to 84 to 85 deg, with its unity-gain frequency at 1.7 MHz.
+
+## Decoupling capacitors over the bit lines
+
+The first layout of the LSB core put one 30 um by 30 um cap_mim_m3_1 on each gate line over the unit array. Its VDD plate then lay over the drain tracks, and the extraction gave 14.9 fF from X4 to VDD and 3.05 fF from X0, which supply ripple turns into output error. Each gate line now has three 30 um by 10 um capacitors of the same total area, each over one pair of unit rows and clear of the track channels. X4 to VDD fell to 7.96 fF and X0 to 0.88 fF (`signoff extract signoff/pecarry_lsb.toml pecarry_lsb`).
+
+## M2c has no bin in the binned models
+
+M2c at 200 um gives "could not find a valid modelname" with the binned models of sky130.lib.spice, with or without nf. It runs with the continuous models that signoff uses, which is how every bench of the project simulates it. A deck of your own that loads the binned library will stop at this device.
