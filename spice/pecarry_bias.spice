@@ -3,9 +3,9 @@
 .subckt pecarry_bias VDD VSS IREF VBPC VH NREF1 NOTA
 
 * Input diode, low-voltage cascode
-* The resistor lifts the cascode gates 0.15 V above the mirror gates, so every cascoded sink keeps
+* The resistor lifts the cascode gates about 0.18 V above the mirror gates, so every cascoded sink keeps
 * its mirror device out of triode at every corner.
-xrin IREF NGATE VSS sky130_fd_pr__res_high_po_0p35 l=17 $ 15 kohm, 0.15 V at 10 uA
+xrin IREF NGATE VSS sky130_fd_pr__res_high_po_0p35 l=17 $ about 18 kohm, 0.18 V at 10 uA
 xmn0c NGATE IREF n0 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, weak inversion, small Vgs
 xmn0 n0 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long L for mirror accuracy at 10 uA
 
@@ -35,13 +35,13 @@ xmrs VSS VSS vxr vxr sky130_fd_pr__pfet_01v8_lvt w=0.64 l=0.35 ad=0.19 as=0.19 p
 
 * Off-level follower
 * The follower runs at 200 uA so that VH recovers from a full-scale step with a time constant near
-* 1 ns. The gate line carries its own capacitor to VSS, so the VH droop does not pull it down through
+* 1.3 ns. The gate line carries its own capacitor to VSS, so the VH droop does not pull it down through
 * the follower's gate-source capacitance and leave a slow tail.
 xmf VDD vgh VH VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58 $ replica density at 200 uA
 xmn6 n6 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ 200 uA, input density
 xmn6c VH IREF n6 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ keeps the VH steps off the mirror gates
 xcvh VH VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF against the droop of a full-scale step
-xcvg vgh VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, twenty times the follower gate capacitance
+xcvg vgh VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, holds vgh against the follower gate coupling
 
 * Wire loads
 cw1 IREF VSS 20f

@@ -52,7 +52,7 @@ The trim offset of 4 uA came from an NMOS sink mirrored off IREF, while the trim
 
 ## Bias sinks in triode
 
-The input diode was self-cascoded, with the cascode gates on the mirror gate line. The sink's margin is then the threshold difference between the standard and lvt devices, less the cascode's overdrive and body effect, which came to -0.02 to -0.04 V. A 15 kohm res_high_po resistor now carries the input current between the cascode gates and the mirror gates, so every cascoded sink sits 0.11 to 0.17 V above Vdsat (scratch operating points at tt, ss_cold, ff_hot and ff at 1.62 V and 110 C). The IREF pin moves up to about 0.9 V.
+The input diode was self-cascoded, with the cascode gates on the mirror gate line. The sink's margin is then the threshold difference between the standard and lvt devices, less the cascode's overdrive and body effect, which came to -0.02 to -0.04 V. A res_high_po resistor of about 18 kohm now carries the input current between the cascode gates and the mirror gates, 0.16 to 0.19 V, so every cascoded sink sits 0.11 to 0.17 V above Vdsat (scratch operating points at tt, ss_cold, ff_hot and ff at 1.62 V and 110 C). The IREF pin moves up to about 0.9 V.
 
 ## Hot carry moved with the OTA's systematic offset
 
