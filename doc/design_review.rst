@@ -90,22 +90,22 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 16
      - The settling bench stepped from 30 ns of rest, so tails that add up over back-to-back steps were not seen.
      - lets row 14 through
-     - Each measured step follows four full-scale toggles at 100 MS/s. On the circuit before the row 14 repair this bench gave 7.89 ns at tt.
+     - Each measured step follows four full-scale toggles at 100 MS/s. On the circuit before the row 14 repair this bench gave 7.89 ns at tt (`signoff sim signoff/pecarry.toml settling --corner tt`).
      - settling at every corner
    * - 17
      - At 1.62 V and 110 C the A11 cascodes and the trim's bit-4 cascode sat 0.10 to 0.13 V inside triode, because TOP1 was 0.89 V. The trimmed carry over ten seeds reached 0.30 LSB at ff.
      - costs margin
-     - M1 and the M2 units are 40 um by 5 um (W/L of 8 instead of 2), which puts TOP1 near 0.68 V hot. Every A11, trim and A1 bit cascode keeps at least 0.10 V above Vdsat at 1.62 V and 110 C.
+     - M1 and the M2 units are 40 um by 5 um (W/L of 8 instead of 2), which puts TOP1 near 0.68 V hot. Every A11, trim and A1 bit cascode keeps at least 0.10 V above Vdsat at 1.62 V and 110 C in scratch operating points at tt, ss and ff.
      - dnl_carry_trimmed_hot_low and dnl_carry_untrimmed_hot_low rows of the project, ten seeds in each process at 1.62 V and 110 C
    * - 18
      - The trim's zero point was four A1 units minus an NMOS sink off IREF, 3.72 uA instead of 4 at tt with a ratio drifting from 0.89 to 0.96 over the corners. The bias sinks sat just inside triode.
      - costs margin
-     - The offset is four A1 units mirrored 1:1 by NMOS at M1's density (pecarry_trim). A resistor between the cascode and mirror gate lines keeps the sinks 0.11 V or more out of triode (pecarry_bias). The OTA load was widened, which removed most of the hot carry. The nominal die's untrimmed carry is 0.066 LSB or less at every corner.
+     - The offset is four A1 units mirrored 1:1 by NMOS at M1's density (pecarry_trim). A resistor between the cascode and mirror gate lines keeps the sinks 0.11 V or more out of triode (pecarry_bias). The OTA load was widened, which removed most of the hot carry. The nominal die's untrimmed carry is 0.066 LSB or less at every corner (`signoff sim signoff/pecarry.toml linearity --samples 0` at each corner).
      - linearity bench with no mismatch at every corner (Design notes, section "Trim zero point drifted with the NMOS sink"); dnl_carry_trimmed
    * - 19
      - Supply ripple at ss_cold gave 0.43 LSB against 0.5, with the bit nodes near 0.45 pF to VDD, VBP1 moving 156 uV and VH 34 mV, and 30 fF of bit-line routing to VDD enough to fail the row.
      - would block the extracted ripple row
-     - The ripple reached the outputs mainly through CS2 (M2c's overlap to the swinging TOP2, and TOP1). The OTA compensation is 4 pF, TOP1 has 2 pF to VSS, VBPC has a second capacitor, the A2 cascodes are 16 um wide, and VH's gate line has 2 pF to VSS. In the layout the bit lines run between the n-wells. VH's replica mirror still leaves saturation at ss_cold. An AC run with VH held ideal moved the figure by 0.014 LSB, so it was left.
+     - The ripple reached the outputs mainly through CS2 (M2c's overlap to the swinging TOP2, and TOP1). The OTA compensation is 4 pF, TOP1 has 2 pF to VSS, VBPC has a second capacitor, the A2 cascodes are 16 um wide, and VH's gate line has 2 pF to VSS. In the layout the bit lines run between the n-wells. VH's replica mirror still leaves saturation at ss_cold. A scratch AC run of the core at 10 MHz and ss_cold with VH held ideal moved the figure by 0.014 LSB, so it was left.
      - supply_ripple at every corner with the extracted core
    * - 20
      - The on switches of bits 0 to 5 sit 16 to 136 mV inside triode at ff_hot, and the off switches leak 35 nA (87 nA at ff, 1.62 V, 110 C).
@@ -115,5 +115,5 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 21
      - CM12's source return moves the untrimmed carry by about 0.027 LSB per ohm, which a capacitance-only extraction does not see.
      - minor
-     - M1 and the four M2 units share one source bar with equal straps, and VSS enters at its centre under M1. A hand estimate puts the M2 straps within 0.27 ohm of M1's, about 0.007 LSB, which the 25 C trim removes.
+     - M1 and the four M2 units share one source bar with equal straps, and VSS enters at its centre under M1. A hand estimate from the drawn bar, not a simulation, puts the M2 straps within 0.27 ohm of M1's, about 0.007 LSB, which the 25 C trim removes.
      - not covered by a run, because the extraction holds no resistance
