@@ -94,6 +94,18 @@ let worst = vecmax(settle)
 echo settle_rise_ns = $&rise
 echo settle_fall_ns = $&fall
 echo settle_ns = $&worst
+
+* Write the measured rising step for the datasheet
+* Columns: time from the latching edge (s), OUTP - OUTN (mV), error from the final value (LSB).
+* wrdata of a slice reads past its end under the plot's own scale, so the slice becomes the scale.
+let step_first = vecmax((time lt edge_rise) * index)
+let step_last = vecmax((time le 124.9e-9) * index)
+let step_time = time[step_first,step_last] - edge_rise
+let step_mv = diff[step_first,step_last] * 1e3
+let step_lsb = (diff[step_first,step_last] - final_high) / 200e-6
+setscale step_time
+set wr_singlescale
+wrdata settling_step.txt step_mv step_lsb
 .endc
 
 .end

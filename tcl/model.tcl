@@ -1,0 +1,367 @@
+# Model parameters and model runs
+
+source [file join [file dirname [info script]] linearity.tcl]
+source [file join [file dirname [info script]] current_path.tcl]
+
+namespace eval ::model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable bits 10
+    variable units {0 0 0 0 0 1 2 4 8 16}
+
+    # step fit, in seconds and in fractions of the step
+    variable tailEarly 5e-9
+    variable tailLate 9e-9
+    variable tailWindow 1e-9
+    variable ringHigh 1e-2
+    variable ringLow 1e-3
+    variable tailFloor 1e-5
+    variable tailShortest 1e-9
+}
+
+# Return a finite double or raise an error naming what was read
+proc ::model::number {what value} {
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number]
+            || abs($number) == Inf} {
+        error "$what: \"$value\" is not a finite number"
+    }
+    return $number
+}
+
+# Read "time value ..." rows written by wrdata; column picks the value
+proc ::model::read_wave {path {column 1}} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set times {}
+    set values {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] <= $column} {
+            error "$path line $lineNumber: garbled line \"$line\""
+        }
+        set time [number "$path line $lineNumber" [lindex $fields 0]]
+        if {[llength $times] && $time <= [lindex $times end]} {
+            error "$path line $lineNumber: time $time does not increase"
+        }
+        lappend times $time
+        lappend values [number "$path line $lineNumber" [lindex $fields $column]]
+    }
+    if {[llength $times] < 2} {
+        error "$path: no waveform"
+    }
+    return [list $times $values]
+}
+
+# First time after start where the series crosses level going the way of the step
+proc ::model::first_crossing {times values start level} {
+    set previousTime ""
+    foreach time $times value $values {
+        if {$time < $start} {
+            continue
+        }
+        if {$previousTime ne "" && $previousValue < $level && $value >= $level} {
+            return [expr {$previousTime + ($time - $previousTime) * ($level - $previousValue) / ($value - $previousValue)}]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    error "the step never crosses [format %.2f $level] of its height"
+}
+
+# Mean of a series over a window
+proc ::model::window_mean {times values from to} {
+    set sum 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no waveform points between $from and $to s"
+    }
+    return [expr {$sum / $count}]
+}
+
+# Last time at or after start where |residue| reaches level, with the residue there
+proc ::model::last_above {times residues start level} {
+    set found ""
+    set previousTime ""
+    foreach time $times residue $residues {
+        if {$time < $start} {
+            continue
+        }
+        if {abs($residue) >= $level} {
+            set found [list $time $residue]
+        } elseif {$previousTime ne "" && abs($previousResidue) >= $level} {
+            # interpolate the exit from the band edge
+            set fraction [expr {(abs($previousResidue) - $level) / (abs($previousResidue) - abs($residue))}]
+            set found [list [expr {$previousTime + ($time - $previousTime) * $fraction}] \
+                [expr {$previousResidue >= 0 ? $level : -$level}]]
+        }
+        set previousTime $time
+        set previousResidue $residue
+    }
+    return $found
+}
+
+# Time after the delay at which the model's step reaches half its height
+proc ::model::HalfTime {rise ringFraction ring tailFraction tail} {
+    set low 0.0
+    set high [expr {20.0 * max($rise, $ring)}]
+    for {set round 0} {$round < 60} {incr round} {
+        set middle [expr {($low + $high) / 2}]
+        set residue [expr {(1.0 - $ringFraction - $tailFraction) * exp(-$middle / $rise)
+            + $ringFraction * exp(-$middle / $ring) + $tailFraction * exp(-$middle / $tail)}]
+        if {$residue > 0.5} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# Fit the model's step response to one transistor step
+#   s(t) = 1 - (1 - a_ring - a_tail) exp(-t/rise) - a_ring exp(-t/ring) - a_tail exp(-t/tail)
+# with t counted from edge + delay. initial and final are the settled levels on either side.
+proc ::model::fit_step {times values edge initial final} {
+    variable tailEarly
+    variable tailLate
+    variable tailWindow
+    variable ringHigh
+    variable ringLow
+    variable tailFloor
+    variable tailShortest
+
+    set step [expr {double($final) - $initial}]
+    if {$step == 0.0} {
+        error "no step between the settled levels"
+    }
+    if {[lindex $times end] < $edge + $tailLate + $tailWindow / 2} {
+        error "record ends [format %.2f [expr {([lindex $times end] - $edge) * 1e9}]] ns after the edge, short of the tail window"
+    }
+    set fractions [lmap value $values {expr {($value - $initial) / $step}}]
+    set residues [lmap fraction $fractions {expr {1.0 - $fraction}}]
+
+    # delay and rise from the 20 and 80 % crossings
+    set t20 [first_crossing $times $fractions $edge 0.2]
+    set t80 [first_crossing $times $fractions $t20 0.8]
+    set rise [expr {($t80 - $t20) / log(4.0)}]
+    if {!($rise > 0)} {
+        error "rise time constant is not positive"
+    }
+    set delay [expr {max(0.0, $t20 - $edge - $rise * log(1.25))}]
+
+    # slow tail from two late windows
+    set early [window_mean $times $residues [expr {$edge + $tailEarly - $tailWindow / 2}] [expr {$edge + $tailEarly + $tailWindow / 2}]]
+    set late [window_mean $times $residues [expr {$edge + $tailLate - $tailWindow / 2}] [expr {$edge + $tailLate + $tailWindow / 2}]]
+    set tailFraction 0.0
+    set tail [expr {$tailLate - $tailEarly}]
+    # A decay faster than tailShortest is left to the ring term, which fits it better.
+    if {$early * $late > 0 && abs($early) > abs($late) && abs($early) > $tailFloor} {
+        set decay [expr {($tailLate - $tailEarly) / log($early / $late)}]
+        if {$decay >= $tailShortest} {
+            set tail $decay
+            set tailFraction [expr {$early * exp(($tailEarly - $delay) / $tail)}]
+        }
+    }
+
+    # ringing or slow main settling from the last exits of two bands
+    set start [expr {$edge + $delay}]
+    set main [lmap time $times residue $residues {
+        expr {$time < $start ? $residue : $residue - $tailFraction * exp(-($time - $start) / $tail)}
+    }]
+    set ringFraction 0.0
+    set ring $rise
+    set high [last_above $times $main $t20 $ringHigh]
+    set low [last_above $times $main $t20 $ringLow]
+    if {$high ne "" && $low ne ""} {
+        lassign $high highTime highResidue
+        lassign $low lowTime lowResidue
+        if {$lowTime > $highTime} {
+            set decay [expr {($lowTime - $highTime) / log(abs($highResidue / $lowResidue))}]
+            if {$decay > 1.5 * $rise} {
+                set ring $decay
+
+                # Anchor the ring term to the late envelope, then move the delay until the model
+                # crosses half the step when the transistors do. The two settle in a few rounds.
+                set t50 [first_crossing $times $fractions $edge 0.5]
+                for {set round 0} {$round < 8} {incr round} {
+                    set ringFraction [expr {$highResidue * exp(($highTime - $start) / $ring)}]
+                    set half [HalfTime $rise $ringFraction $ring $tailFraction $tail]
+                    set delay [expr {max(0.0, $t50 - $edge - $half)}]
+                    set start [expr {$edge + $delay}]
+                }
+                set ringFraction [expr {$highResidue * exp(($highTime - $start) / $ring)}]
+            }
+        }
+    }
+
+    return [dict create delay_ns [expr {$delay * 1e9}] rise_ns [expr {$rise * 1e9}] \
+        ring_fraction $ringFraction ring_ns [expr {$ring * 1e9}] \
+        tail_fraction $tailFraction tail_ns [expr {$tail * 1e9}]]
+}
+
+# Bit weights from single-bit codes, in uA, against code 0
+proc ::model::bit_weights {table} {
+    variable bits
+    set zero [linearity::current $table 0]
+    set weights {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend weights [expr {([linearity::current $table [expr {1 << $bit}]] - $zero) * 1e6}]
+    }
+    return $weights
+}
+
+# Trim step on one A2 unit, in uA, from full scale at two trim codes
+# Codes 0 and 1023 swap all 31 A2 units between the outputs, so the span moves by 31 steps a code.
+proc ::model::trim_step {untrimmed trimmed code} {
+    if {$code == 16} {
+        error "trim step needs a trim code other than 16"
+    }
+    set span16 [expr {[linearity::current $untrimmed 1023] - [linearity::current $untrimmed 0]}]
+    set spanK [expr {[linearity::current $trimmed 1023] - [linearity::current $trimmed 0]}]
+    return [expr {($spanK - $span16) / (31.0 * ($code - 16)) * 1e6}]
+}
+
+proc ::model::write_params {path weights step fit} {
+    variable bits
+    if {[llength $weights] != $bits} {
+        error "expected $bits bit weights, got [llength $weights]"
+    }
+    set channel [open $path w]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        puts $channel [format "bit%d_ua %.6f" $bit [lindex $weights $bit]]
+    }
+    puts $channel [format "trim_step_ua %.6f" $step]
+    foreach name {delay_ns rise_ns ring_fraction ring_ns tail_fraction tail_ns} {
+        puts $channel [format "%s %.6g" $name [dict get $fit $name]]
+    }
+    close $channel
+}
+
+# Run the model over every code and the tone; return the paths of its three tables
+proc ::model::run {params trim directory} {
+    variable root
+    set binary [file join $directory model_tb.vvp]
+    set tables [dict create trimmed [file join $directory model_static.txt] \
+        untrimmed [file join $directory model_static_untrimmed.txt] \
+        tone [file join $directory model_tone.txt]]
+    foreach path [dict values $tables] {
+        file delete $path
+    }
+    exec iverilog -g2012 -o $binary [file join $root model pecarry_dac.sv] [file join $root benches model_tb.sv] 2>@1
+    set output [exec vvp -n $binary +pecarry_params=$params +trim=$trim \
+        +trimmed=[dict get $tables trimmed] +untrimmed=[dict get $tables untrimmed] \
+        +tone=[dict get $tables tone] 2>@1]
+    if {![string match "*model_tb: done*" $output] || [regexp -nocase {fatal|error} $output]} {
+        error "model run failed: $output"
+    }
+    return $tables
+}
+
+# Read a "code current_ua" table into a dict of amperes
+proc ::model::read_ua_table {path} {
+    set table [linearity::read_table $path -full 1]
+    dict for {code value} $table {
+        dict set table $code [expr {$value * 1e-6}]
+    }
+    return $table
+}
+
+# Write the deck of one bit slice: clock buffer, bit 9's latch, driver and switch pair on the
+# whole current path, the other switches held at code 0, and the output loads
+# The core and the switches come first and in the static deck's order, so that under mismatch
+# they draw the same devices as the operating points they are compared with.
+proc ::model::write_slice_deck {deck header netlist label} {
+    set blocks [concat $current_path::blocks {pecarry_latch pecarry_driver pecarry_clkbuf}]
+
+    set out [open $deck w]
+    puts $out "* Pecarry bit-9 slice"
+    current_path::write_includes $out $header $netlist $blocks $label
+    puts $out {
+vdd VDD 0 {vdd}
+iref VDD IREF 10u
+rref IREF 0 20meg
+cref IREF 0 0.5p
+xcore VDD 0 IREF T0 T1 T2 T3 T4 VREG VREG VBPC VH X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 pecarry_core
+}
+    # switches in the static deck's order, bits 0 to 8 held off
+    for {set bit 0} {$bit < 10} {incr bit} {
+        puts $out "xsw$bit X$bit GP$bit GN$bit OUTP OUTN 0 pecarry_switch w=[lindex $current_path::switchWidths $bit]"
+        if {$bit < 9} {
+            puts $out "rgp$bit GP$bit VH 100\nrgn$bit GN$bit 0 100"
+        }
+    }
+    puts $out [string map [list @WAVE@ [file join [file dirname [file normalize $deck]] slice.txt]] {
+* Trim code 16
+rt0 T0 0 100
+rt1 T1 0 100
+rt2 T2 0 100
+rt3 T3 0 100
+rt4 T4 VDD 100
+
+* Clock rising at 2 ns, D9 high from the start
+vclk CLKS 0 pulse(0 {vdd} 1.9n 0.2n 0.2n 4.8n 10n)
+rclk CLKS CLK 100
+vd DS 0 dc {vdd}
+rd DS D9 100
+xclk VDD 0 CLK CK CKB pecarry_clkbuf
+xlat9 VDD 0 D9 CK CKB Q9 QB9 pecarry_latch
+xdrv9 VDD 0 VH Q9 QB9 GP9 GN9 pecarry_driver size=8
+cwck CK 0 40f
+cwckb CKB 0 40f
+
+* Output loads
+rp OUTP 0 100
+cp OUTP 0 0.5p
+rn OUTN 0 100
+cn OUTN 0 0.5p
+cwop OUTP 0 60f
+cwon OUTN 0 60f
+
+* Start at code 0
+.nodeset v(IREF)=0.89 v(xcore.VBP1)={vdd-1.0} v(VBPC)={vdd-1.25} v(xcore.TOP1)=0.7 v(xcore.TOP2)={vdd-1.0}
+.nodeset v(xcore.DM1)=0.2 v(xcore.DM2)=0.2 v(VREG)=0.72 v(VH)=0.8
+.ic v(xlat9.slave)=0 v(xlat9.slaveb)={vdd} v(Q9)=0 v(QB9)={vdd}
+.options reltol=1e-4
+
+.control
+set num_threads=1
+save v(OUTP) v(OUTN) v(CLK)
+tran 20p 12n 0 20p
+let output_ua = (v(OUTP) - v(OUTN)) / 200 * 1e6
+wrdata @WAVE@ output_ua v(CLK)
+echo slice done
+.endc
+.end}]
+    close $out
+}
+
+# Run the slice and return its waveform: times, output in uA, and the clock edge
+proc ::model::run_slice {deck vdd} {
+    set directory [file dirname $deck]
+    set wave [file join $directory slice.txt]
+    file delete $wave
+    if {[catch {exec ngspice -b $deck > [file join $directory slice.log] 2>@1} message]
+            && ![file exists $wave]} {
+        error "slice run failed: $message"
+    }
+    set channel [open [file join $directory slice.log] r]
+    set log [read $channel]
+    close $channel
+    if {![string match "*slice done*" $log] || [regexp -line {^Error|^ERROR|Timestep too small} $log]} {
+        error "slice run failed, see [file join $directory slice.log]"
+    }
+    lassign [read_wave $wave 1] times values
+    lassign [read_wave $wave 3] clockTimes clock
+    set edge [first_crossing $clockTimes [lmap value $clock {expr {$value / $vdd}}] 1e-9 0.5]
+    return [list $times $values $edge]
+}

@@ -50,6 +50,7 @@ The drawn core passes both DRC decks with no error and matches its schematic in 
 | `make layout` | draws the LSB core with its Magic script into build/layout/pecarry_lsb.gds |
 | `make check` | runs the Tcl tests, builds the layout, then `signoff run` on signoff/pecarry_lsb.toml and on signoff/pecarry.toml, then prints signoff/pending |
 | `make crossings` | runs six benches once at each crossing outside CI (about an hour of CPU on 6 cores) and writes the Crossings page in doc/ |
+| `make trim-seeds` | runs the production trim procedure at 25 C and 1.8 V on 200 fixed mismatch seeds at tt (about 7 minutes of CPU, 3 minutes on 3 cores) and writes doc/trim_seeds.md with the dice counted by bin and every rejected or missed seed listed |
 
 ## Tools
 

@@ -69,3 +69,11 @@ The first layout of the LSB core put one 30 um by 30 um cap_mim_m3_1 on each gat
 ## M2c has no bin in the binned models
 
 M2c at 200 um gives "could not find a valid modelname" with the binned models of sky130.lib.spice, with or without nf. It runs with the continuous models that signoff uses, which is how every bench of the project simulates it. A deck of your own that loads the binned library will stop at this device.
+
+## Model stayed at zero output in Icarus
+
+The first model run wrote zero for every code. Two Icarus traps caused it. `$isunknown` returned 1 on fully known vectors, so the block that moves the output never ran, and a module signal named like a function argument (`code`) left the `always @(code or T)` block asleep. The model now tests for X with a reduction XOR and keeps its latched code under its own name, and tests/model.test reads a code step of a known size out of the model.
+
+## Ring term of the step fit overstated the overshoot at ss_cold
+
+At ss_cold the bit-9 slice overshoots by about 20 uA at 1.3 ns after the edge and then settles with a time constant of 0.215 ns. The first fit anchored the ring term to the late envelope at the delay, which gave a ring fraction near -1.0, a model peak of 45 uA, and a model step 0.1 ns early. A least-squares amplitude over the whole step fitted the rise instead and left the late envelope short by 5 uA at 1.6 ns. The fit now keeps the envelope anchor and then moves the delay until the model crosses half the step when the transistors do. Refitted on the slice waveform saved by a scratch linearity run at ss_cold (sample 1), the model then tracks the transistors within 0.25 uA from 1.6 ns on, with a peak of 35 uA against 20 uA. The settled readings that the rows use are not affected.
