@@ -20,7 +20,7 @@ The five LSBs come from array A1 of 1 uA units (CS1). The five MSBs come from ar
 
 ## Results
 
-The figures below are the worst over the corners and mismatch seeds of each row, as printed by `signoff run signoff/pecarry.toml` and `signoff run signoff/pecarry_lsb.toml` on this tree. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and the project's own ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each of their corners. The LSB core pecarry_lsb (A1, A11, CM12 and their decoupling) is simulated from its extracted layout in every row, and every other block from its schematic with junction areas and estimated wire loads. The Run column names the bench.
+The figures below are the worst over the corners and mismatch seeds of each row, as printed by `signoff run signoff/pecarry.toml` and `signoff run signoff/pecarry_lsb.toml` on commit 44558d9, both SIGNOFF PASS. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and the project's own ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each of their corners. The LSB core pecarry_lsb (A1, A11, CM12 and their decoupling) is simulated from its extracted layout in every row, and every other block from its schematic with junction areas and estimated wire loads. The Run column names the bench, and "(model)" marks the rows that the real-number model measures with its parameters from the transistors at the same corner and seed.
 
 | Row | Worst | Where | Limit | Run |
 |---|---|---|---|---|
@@ -37,10 +37,15 @@ The figures below are the worst over the corners and mismatch seeds of each row,
 | Output error under 50 mV, 10 MHz supply ripple (supply_ripple) | 0.350 LSB | ss_cold_low | at most 0.5 LSB | ripple |
 | Phase margin of the CS2 equalising loop (ota_phase_margin) | 82.0 deg | ss_cold_low | at least 55 deg | ota_stb |
 | Power with random codes at 100 MS/s (power, tt only) | 2.86 mW | tt | at most 5.0 mW | power |
-| INL after trim (inl_trimmed), model against transistors on the carry (model_carry_agreement), SFDR (sfdr, stretch) | not measured | | | the real-number model is not built yet |
-| Register logic bench, reset test, route and slack (logic rows) | not measured | | | pecarry_ctrl is not built yet |
+| INL over all 1024 codes after trim, ten seeds (inl_trimmed) | 0.432 LSB | ss_cold | at most 1.0 LSB | linearity (model) |
+| Model against transistors on the carry before trim (model_carry_agreement) | 0.006 LSB | ff_hot | at most 0.2 LSB | linearity (model) |
+| SFDR of a 9.9 MHz full-scale tone (sfdr, stretch) | 73.2 dBc | ss_cold | at least 60 dBc | linearity (model) |
+| Failed checks of the register logic's testbench around the model (logic_bench) | 0 | | 0 | logic_bench |
+| Outputs of the register logic unknown after reset (logic_reset) | 0 | | 0 | logic_reset |
+| Routing violations of the register logic in the stock flow (logic_route) | 0 | | 0 | logic_flow |
+| Worst setup or hold slack with a 5 % derate (logic_slack_slow, logic_slack_fast) | 0.822 ns slow, 0.295 ns fast | | at least 0 ns | logic_flow |
 
-The drawn core passes both DRC decks with no error and matches its schematic in LVS. Its area is 23,927 um2 (253.6 um by 94.35 um), the figure pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`, and a picture of it is kept in doc/. The crossings outside CI (low supply hot, and passives against transistors) are on the Crossings page in doc/, which `make crossings` writes. The rows that are not measured yet, and the parts not built yet, are listed in signoff/pending with their reasons.
+The drawn core passes both DRC decks with no error and matches its schematic in LVS. Its area is 23,927 um2 (253.6 um by 94.35 um), the figure pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`, and a picture of it is kept in doc/. The crossings outside CI (low supply hot, and passives against transistors) are on the Crossings page in doc/, which `make crossings` writes. Every row of the specification is measured, and signoff/pending lists no open row. The datasheet in doc/ gives the pins, the operating conditions, these figures, the trim procedure, the area and the main plots.
 
 ## Commands
 
@@ -50,8 +55,11 @@ The drawn core passes both DRC decks with no error and matches its schematic in 
 | `make layout` | draws the LSB core with its Magic script into build/layout/pecarry_lsb.gds |
 | `make check` | runs the Tcl tests, builds the layout, then `signoff run` on signoff/pecarry_lsb.toml and on signoff/pecarry.toml, then prints signoff/pending |
 | `make crossings` | runs six benches once at each crossing outside CI (about an hour of CPU on 6 cores) and writes the Crossings page in doc/ |
+| `make logic` | runs the reset test and the testbench of pecarry_ctrl in Icarus, and takes pecarry_ctrl through the stock OpenROAD flow into build/flow (about 2.5 minutes) |
+| `make model-params` | runs the linearity bench on the nominal die at tt and writes model/pecarry_tt.params, the model parameters that the logic testbench reads |
+| `make plots` | runs the linearity bench (two seeds at tt) and the settling bench at tt, then draws the four datasheet plots into doc/ with gnuplot and KLayout |
 | `make trim-seeds` | runs the production trim procedure at 25 C and 1.8 V on 200 fixed mismatch seeds at tt (about 7 minutes of CPU, 3 minutes on 3 cores) and writes doc/trim_seeds.md with the dice counted by bin and every rejected or missed seed listed |
 
 ## Tools
 
-The project needs ngspice 45, tclsh 8.6 with tcllib, Magic with sky130A in $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. Only the last line SIGNOFF PASS of `signoff run` means signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice 45, tclsh 8.6 with tcllib, Magic with sky130A in $PDK_ROOT, Icarus Verilog 13, OpenROAD-flow-scripts in $FLOW_HOME (with OpenROAD and Yosys), and `signoff`, the sign-off command installed on the machine. `make plots` also needs gnuplot (the Debian package gnuplot-nox) and KLayout's Python module in $PYTHON_EXE. Only the last line SIGNOFF PASS of `signoff run` means signed off. SIGNOFF OPEN means that every failure is on the pending list.

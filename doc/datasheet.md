@@ -1,0 +1,141 @@
+# Pecarry datasheet
+
+Pecarry is a 10-bit, 100 MS/s binary-weighted current-steering DAC hard macro for SKY130, with a production trim of its major carry. It is meant to set a droop-detector threshold or an adaptive-clock reference beside a processor core. The output is a differential current of 1.023 mA full scale into 100 ohm per side, so one LSB is 1 uA, or 200 uV differential. The macro runs from one supply of 1.62 to 1.98 V on 1.8 V devices, from -40 to 110 C.
+
+The five LSBs come from array A1 of 1 uA units (CS1). The five MSBs come from array A2 of 32 uA units (CS2). CS2 is copied from A11, an always-on replica of 32 A1 units, by the cascoded mirror CM12, whose drains an OTA holds equal. The major-carry DNL (codes 511 to 512) is then set by how well one A2 unit matches 32 A1 units, and a 5-bit trim current added to CS2 corrects it in steps of 0.25 LSB. Every current source is a cascoded PMOS, and each switch pair sits in an n-well tied to its own bit node. The switch gates swing between VSS (on) and a follower rail VH (off), so no bias rail carries the gate charge.
+
+```
+ IREF 10 uA -> [bias] --VBPC, VH-------------------------------------+
+                 | 16 uA                                             |
+                 v                                                   |
+ [lsb: A1 31 units + A11 32 units + reference 16 units + CM12]       |
+   A11 -> TOP1 <- [trim] (k-16) x 0.25 uA, T[4:0]                    |
+   D1, D2 -> [ota] -> VREG (M2c gate)                                |
+   M2c pulls 128 uA -> TOP2, the A2 reference                        |
+ [msb: A2 31 x 32 uA + reference + dummies]                          |
+   bit nodes X0..X9 -> [switch pairs, n-well on X] -> OUTP / OUTN    |
+ CLK -> [clkbuf] -> [latch] x10 <- D[9:0]                            |
+                      +-> [driver] x10 (on level VSS, off level VH) <+
+ pecarry_ctrl: code and trim registers -> D[9:0], T[4:0]
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IREF | input | 10 uA from the reference into an NMOS diode, so the pin sits near 0.9 V above VSS |
+| CLK | input | 100 MHz, 1.8 V CMOS; D is sampled on the rising edge |
+| D0 to D9 | input | code, 1.8 V CMOS, stable from 2 ns before to 2 ns after the rising edge of CLK |
+| T0 to T4 | input | trim code, static; 16 is the untrimmed setting |
+| OUTP, OUTN | output | OUTP carries code times 1 uA and OUTN the complement, each into 100 ohm to VSS with 0.5 pF |
+
+You drive D and T from the register logic pecarry_ctrl (rtl/pecarry_ctrl.sv), which you place in the digital domain beside the macro on the same clock.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | the CLK of the macro, 100 MHz |
+| rst_n | input | asynchronous reset, active low; sets code 0 and trim 16 in both register stages |
+| code_load, code_in[9:0] | input | loads the code on the rising edge of clk |
+| trim_load, trim_in[4:0] | input | loads the trim code on the rising edge of clk |
+| D[9:0], T[4:0] | output | launched on the falling edge of clk, half a period from the edge on which the macro samples D |
+
+A code loaded on rising edge n leaves pecarry_ctrl on the falling edge that follows, is sampled by the macro on edge n + 1, and reaches the output about 0.5 to 0.8 ns later.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 25 | 110 | C |
+| Reference current into IREF | | 10 | | uA |
+| Clock frequency | | 100 | 100 | MHz |
+| Setup and hold of D against the rising edge of CLK | 2 | | | ns |
+| Load on each output | | 100 ohm with 0.5 pF to VSS | | |
+
+## Electrical characteristics
+
+The figures below are the worst over the corners and mismatch seeds of each row, from `signoff run signoff/pecarry.toml` on commit 44558d9 (SIGNOFF PASS). The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each corner they list. In the Source column, "transistors" means the whole current path in ngspice with the LSB core from its extracted layout and every other block from its schematic with junction areas and estimated wire loads, and "model" means the real-number model with its parameters from the transistors at the same corner and seed.
+
+| Parameter | Conditions | Limit | Worst | Where | Source |
+|---|---|---|---|---|---|
+| Resolution | | | 10 bits | | |
+| Full-scale current | codes 0 and 1023, 100 ohm per side | 972 to 1074 uA | 1023.7 to 1025.0 uA | ss_cold_low | transistors, function bench |
+| Settled output error from the endpoint line | 32 codes at 100 MS/s | at most 1.0 LSB | 0.128 LSB | ff_hot | transistors, function bench |
+| Spread of code 0 over its twelve visits | 100 MS/s | at most 0.1 LSB | 0.043 LSB | ff_hot | transistors, function bench |
+| Major-carry DNL after trim | trim code held from 25 C and 1.8 V | at most 0.7 LSB | 0.181 LSB | ff_hot, seed 5 | transistors, linearity bench |
+| Major-carry DNL after trim | 1.62 V and 110 C, each process | at most 0.7 LSB | 0.156 LSB | ff, seed 5 | transistors, linearity bench |
+| Major-carry DNL after trim | ss_cold_low | at most 0.7 LSB | 0.117 LSB | seed 8 | transistors, linearity bench |
+| Major-carry DNL before trim (stretch) | trim code 16 | at most 1.0 LSB | 0.452 LSB | ss_cold, seed 4 | transistors, linearity bench |
+| INL over all 1024 codes after trim | endpoint line | at most 1.0 LSB | 0.432 LSB | ss_cold, seed 5 | model, linearity bench |
+| Model against transistors, carry before trim | each corner | at most 0.2 LSB | 0.006 LSB | ff_hot, seed 10 | model and transistors, linearity bench |
+| SFDR (stretch) | 9.9 MHz full-scale tone at 100 MS/s, first Nyquist zone | at least 60 dBc | 73.2 dBc | ss_cold, seed 5 | model, linearity bench |
+| Full-scale step settling to 0.5 LSB | from the clock edge, after four full-scale toggles | at most 6.0 ns | 3.44 ns | ss_cold_low | transistors, settling bench |
+| Output error under supply ripple | 50 mV peak-to-peak 10 MHz sine on VDD, code 1023 | at most 0.5 LSB | 0.350 LSB | ss_cold_low | transistors, ripple bench |
+| Phase margin of the CS2 equalising loop | | at least 55 deg | 82.0 deg | ss_cold_low | transistors, ota_stb bench |
+| Power-up time | full scale within 0.5 LSB after the 1 us supply ramp | at most 10 us | 3.93 us | ss_cold | transistors, startup bench |
+| Full scale after power-up | from its own operating point | 972 to 1074 uA | 1023.7 to 1025.1 uA | ss_cold_low | transistors, startup bench |
+| Supply power | random codes at 100 MS/s, tt only | at most 5.0 mW | 2.86 mW | tt | transistors, power bench |
+| pecarry_ctrl, failed checks of its testbench around the model | | 0 | 0 | | Icarus, logic_bench |
+| pecarry_ctrl, outputs unknown after reset | | 0 | 0 | | Icarus, logic_reset |
+| pecarry_ctrl, routing violations | stock OpenROAD flow on sky130hd | 0 | 0 | | logic_flow |
+| pecarry_ctrl, worst setup or hold slack | ss 100 C 1.60 V, 5 % derate | at least 0 ns | 0.822 ns | | logic_flow |
+| pecarry_ctrl, worst setup or hold slack | ff -40 C 1.95 V, 5 % derate | at least 0 ns | 0.295 ns | | logic_flow |
+
+The drawn LSB core passes both DRC decks with no error and matches its schematic in LVS (`signoff run signoff/pecarry_lsb.toml`, SIGNOFF PASS on the same commit). The stretch rows are printed and gate nothing. Noise is not given, because ngspice has no periodic noise analysis.
+
+## Trim procedure
+
+You trim each die once, at 25 C and 1.8 V, and hold the chosen code at every supply and temperature by loading it into pecarry_ctrl after reset. The procedure is tcl/trim_procedure.tcl, which the linearity bench also runs before it measures the carry at each corner.
+
+1. Set trim code 16 and measure the output current at codes 0, 31, 511 and 512.
+2. Compute the carry in A1 units, DNL = (I512 - I511) / LSB1 - 1 with LSB1 = (I31 - I0) / 31. The endpoint LSB is not used, because it moves with the very error being trimmed.
+3. Reject the die when the code it needs, 16 - DNL / 0.25, lies outside 0 to 31.
+4. Apply k = 16 - round(DNL / 0.25). If k is 16, the die is finished.
+5. Measure again at k. If the new carry is within 0.125 LSB, the die is finished.
+6. Otherwise take the step measured between the two readings, reject the die if it lies outside 0.2 to 0.3 LSB a code, and correct k by the measured step, clamped to 0 to 31. A clamped code equal to the last one is not measured again.
+7. Reject the die if its final carry exceeds 0.7 LSB.
+
+A missing or garbled reading rejects the die at once. The procedure logs every reading (die, pass, code, the four currents, the carry and the decision) and ends each die with its bin and code.
+
+| Bin | Meaning |
+|---|---|
+| PASS | trimmed, final carry within 0.7 LSB |
+| REJECT_SPAN | the needed code lies outside 0 to 31 |
+| REJECT_STEP | the measured step lies outside 0.2 to 0.3 LSB a code |
+| REJECT_FINAL | the final carry exceeds 0.7 LSB |
+| REJECT_READING | a reading is missing or garbled |
+
+`make trim-seeds` runs the procedure on 200 fixed mismatch seeds at tt. Every one of the 200 dice passed, 76 at code 16, 114 after one pass and 10 after two, with codes from 14 to 20. The untrimmed carry read at 25 C reached 0.866 LSB (seed 199), and the trimmed carry stayed within 0.141 LSB (seed 23). The Production trim page in doc/ keeps that run, with the bins and the readings of any die rejected or missed.
+
+## Model
+
+You can simulate the macro in a digital testbench with model/pecarry_dac.sv, a real-number SystemVerilog model with the ports of the macro and output currents in microamps. Code k of the trim adds (k - 16) times the trim step to every A2 unit, and each code change settles after a delay through a rise, a ring and a slow tail, each an exponential. The parameters are read at time zero from a text file of name and value lines (the parameter PARAMS, or the plusarg +pecarry_params=FILE). The linearity bench writes such a file for every corner and mismatch sample from the operating points of the current path (the ten bit weights and the trim step) and from a short transient of the bit-9 slice (latch, driver, switch pair and the whole current path with its output load). model/pecarry_tt.params holds the nominal die at tt and is written by `make model-params`. Use the file of the corner and seed you need from the linearity runs under build/signoff/pecarry/spec/linearity.
+
+## Area
+
+The drawn LSB core pecarry_lsb (A1, A11, the A1 reference, CM12 with its cascodes, the dummies and the gate-line capacitors) measures 253.6 um by 94.35 um, or 23,927 um2 (pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`). The rest of the macro is not drawn. From the device areas of the schematics, the A2 array needs about 40,000 um2, because its 40 sources (31 units, the 4-unit reference and 5 dummies) hold 720 um2 of gate each, 28,800 um2 in all, before diffusion, spacing and the gate-line capacitors over them. The switches, latches, drivers, clock buffer, bias, OTA and trim add about 6,000 um2. The macro is therefore estimated at about 0.07 mm2. This is an estimate, not a drawn figure.
+
+## Plots
+
+![DNL and INL of the model](pecarry_dnl_inl.png)
+
+DNL and INL over 1024 codes of the real-number model, endpoint line. Worst DNL -0.286 LSB at code 256, worst INL -0.185 LSB at code 992. Trim code 16 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1 by `make plots` on commit 81ac3ce.
+
+![Spectrum of the 9.9 MHz tone](pecarry_spectrum.png)
+
+Spectrum of the real-number model's output for a full-scale 9.9 MHz tone, 99 cycles in 1000 samples at 100 MS/s with a rectangular window, bins 1 to 500. SFDR 76.1 dBc, largest spur at 49.5 MHz. Trim code 16 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1 by `make plots` on commit 81ac3ce.
+
+![Full-scale step](pecarry_settling.png)
+
+Full-scale step from code 0 to 1023 after four full-scale toggles, differential output into 100 ohm per side and its error from the final value with the 0.5 LSB band. Settles in 3.12 ns. Made by the settling bench at tt with pecarry_lsb from the extracted layout and the other blocks from their schematics by `make plots` on commit 81ac3ce.
+
+![LSB core layout](pecarry_lsb_layout.png)
+
+Layout of the LSB core pecarry_lsb (253.60 um by 94.35 um), every level shown. Drawn from the GDS of `make layout` by `make plots` on commit 81ac3ce.
+
+`make plots` makes the four pictures with tcl/plots.tcl and layout/render_png.py from one linearity run (two mismatch samples at tt, of which the plots take sample 1), one settling run at tt and the layout in build/layout.
+
+## Limitations
+
+Only the LSB core is drawn and extracted. Every other block is simulated from its schematic with junction areas and estimated wire loads, so the settling, ripple and power figures do not include the wiring of a drawn A2 array. ngspice has no periodic noise analysis, and no noise figure is given. The resistance of the CM12 source straps is a hand estimate of 0.27 ohm (about 0.007 LSB of carry), because the extraction holds capacitance only. The model's ring term overstates the overshoot of the bit-9 slice at ss_cold (35 uA against 20 uA at its peak) but follows the transistors within 0.25 uA from 1.6 ns after the edge. SFDR is taken from the model, whose settling is linear, so it shows the static errors of the bit weights and not the code-dependent switching of the transistors.
