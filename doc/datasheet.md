@@ -24,7 +24,7 @@ The five LSBs come from array A1 of 1 uA units (CS1). The five MSBs come from ar
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IREF | input | 10 uA from the reference into an NMOS diode, so the pin sits near 0.9 V above VSS |
+| IREF | input | 10 uA from the reference into an NMOS diode, so the pin is referenced to VSS |
 | CLK | input | 100 MHz, 1.8 V CMOS; D is sampled on the rising edge |
 | D0 to D9 | input | code, 1.8 V CMOS, stable from 2 ns before to 2 ns after the rising edge of CLK |
 | T0 to T4 | input | trim code, static; 16 is the untrimmed setting |
@@ -40,7 +40,7 @@ You drive D and T from the register logic pecarry_ctrl (rtl/pecarry_ctrl.sv), wh
 | trim_load, trim_in[4:0] | input | loads the trim code on the rising edge of clk |
 | D[9:0], T[4:0] | output | launched on the falling edge of clk, half a period from the edge on which the macro samples D |
 
-A code loaded on rising edge n leaves pecarry_ctrl on the falling edge that follows, is sampled by the macro on edge n + 1, and reaches the output about 0.5 to 0.8 ns later.
+A code loaded on rising edge n leaves pecarry_ctrl on the falling edge that follows, is sampled by the macro on edge n + 1, and starts to move the output 0.4 to 0.8 ns later (the delay that the linearity bench fits to the bit-9 slice over the corners).
 
 ## Operating conditions
 
