@@ -331,6 +331,10 @@ proc ::trim_seeds::write {pagePath folder command count} {
     close $channel
     file rename -force $pagePath.part $pagePath
     puts "trim_seeds: wrote $pagePath"
+
+    # Print the seeds rejected or missed as a list
+    set seeds [lmap die [misses $dice] {dict get $die seed}]
+    puts "trim_seeds: seeds rejected or above $::trim::rejectCarry LSB: [expr {[llength $seeds] ? $seeds : {none}}]"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
