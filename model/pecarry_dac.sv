@@ -168,19 +168,27 @@ module pecarry_dac #(
     // output waveform
     // The fast residues need a fine step, the tail a coarse one, and a settled output none,
     // so the update step grows with the age of the last change to keep long runs quick.
-
+    // A change cuts the wait short, so the fine steps always start at the change itself.
     always begin
-        real age;
+        real age, wait_ps;
         if (!started)
             @(moved);
         age = now_ns() - changed_ns;
         OUTP = target_p - rise_p * $exp(-age / rise_ns) - ring_p * $exp(-age / ring_ns) - tail_p * $exp(-age / tail_ns);
         OUTN = target_n - rise_n * $exp(-age / rise_ns) - ring_n * $exp(-age / ring_ns) - tail_n * $exp(-age / tail_ns);
         if (age < 6.0 * (rise_ns > ring_ns ? rise_ns : ring_ns))
-            #(STEP_PS) ;
+            wait_ps = STEP_PS;
         else if (age < 15.0 * tail_ns)
-            #(COARSE_STEP_PS) ;
+            wait_ps = COARSE_STEP_PS;
         else
+            wait_ps = 0.0;
+        if (wait_ps > 0.0) begin
+            fork
+                #(wait_ps);
+                @(moved);
+            join_any
+            disable fork;
+        end else
             @(moved);
     end
 
