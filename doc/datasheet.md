@@ -120,19 +120,19 @@ The drawn LSB core pecarry_lsb (A1, A11, the A1 reference, CM12 with its cascode
 
 ![DNL and INL of the model](pecarry_dnl_inl.png)
 
-DNL and INL over 1024 codes of the real-number model, endpoint line. Worst DNL -0.286 LSB at code 256, worst INL -0.185 LSB at code 992. Trim code 16 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1 by `make plots` on commit 81ac3ce.
+DNL and INL over 1024 codes of the real-number model, endpoint line. Worst DNL -0.286 LSB at code 256, worst INL -0.185 LSB at code 992. Trim code 16 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1 by `make plots` on commit 4ba62fb.
 
 ![Spectrum of the 9.9 MHz tone](pecarry_spectrum.png)
 
-Spectrum of the real-number model's output for a full-scale 9.9 MHz tone, 99 cycles in 1000 samples at 100 MS/s with a rectangular window, bins 1 to 500. SFDR 76.1 dBc, largest spur at 49.5 MHz. Trim code 16 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1 by `make plots` on commit 81ac3ce.
+Spectrum of the real-number model's output for a full-scale 9.9 MHz tone, 99 cycles in 1000 samples at 100 MS/s with a rectangular window, bins 1 to 500. SFDR 76.0 dBc, largest spur at 49.5 MHz. Trim code 16 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1 by `make plots` on commit 4ba62fb.
 
 ![Full-scale step](pecarry_settling.png)
 
-Full-scale step from code 0 to 1023 after four full-scale toggles, differential output into 100 ohm per side and its error from the final value with the 0.5 LSB band. Settles in 3.12 ns. Made by the settling bench at tt with pecarry_lsb from the extracted layout and the other blocks from their schematics by `make plots` on commit 81ac3ce.
+Full-scale step from code 0 to 1023 after four full-scale toggles, differential output into 100 ohm per side and its error from the final value with the 0.5 LSB band. Settles in 3.12 ns. Made by the settling bench at tt with pecarry_lsb from the extracted layout and the other blocks from their schematics by `make plots` on commit 4ba62fb.
 
 ![LSB core layout](pecarry_lsb_layout.png)
 
-Layout of the LSB core pecarry_lsb (253.60 um by 94.35 um), every level shown. Drawn from the GDS of `make layout` by `make plots` on commit 81ac3ce.
+Layout of the LSB core pecarry_lsb (253.60 um by 94.35 um), every level shown. Drawn from the GDS of `make layout` by `make plots` on commit 4ba62fb.
 
 `make plots` makes the four pictures with tcl/plots.tcl and layout/render_png.py from one linearity run (two mismatch samples at tt, of which the plots take sample 1), one settling run at tt and the layout in build/layout.
 
