@@ -30,7 +30,8 @@ check: test layout
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending
+	@test -f signoff/pending
+	@grep -v '^#' signoff/pending || echo "none"
 
 clean:
 	rm -rf build

@@ -41,7 +41,7 @@ rd9 DS9 DIN9 100
 .control
 set num_threads=1
 save v(OUTP) v(OUTN) v(VDD) v(xdac.xcore.xmsb.s_b9_1) v(xdac.X9)
-tran 20p 326n
+tran 20p 326n 0 100p
 let diff = v(OUTP) - v(OUTN)
 let source_vsd = v(VDD) - v(xdac.xcore.xmsb.s_b9_1)
 let cascode_vsd = v(xdac.xcore.xmsb.s_b9_1) - v(xdac.X9)

@@ -77,3 +77,7 @@ The first model run wrote zero for every code. Two Icarus traps caused it. `$isu
 ## Ring term of the step fit overstated the overshoot at ss_cold
 
 At ss_cold the bit-9 slice overshoots by about 20 uA at 1.3 ns after the edge and then settles with a time constant of 0.215 ns. The first fit anchored the ring term to the late envelope at the delay, which gave a ring fraction near -1.0, a model peak of 45 uA, and a model step 0.1 ns early. A least-squares amplitude over the whole step fitted the rise instead and left the late envelope short by 5 uA at 1.6 ns. The fit now keeps the envelope anchor and then moves the delay until the model crosses half the step when the transistors do. Refitted on the slice waveform saved by a scratch linearity run at ss_cold (sample 1), the model then tracks the transistors within 0.25 uA from 1.6 ns on, with a peak of 35 uA against 20 uA. The settled readings that the rows use are not affected.
+
+## Function and power runs held to 20 ps steps
+
+In CI the function runs (about 550 s each) and the power run (694 s) lay end to end on the critical path, and .ci/run took 29 minutes against a target of 30. Both decks gave tran a print step of 20 ps and no maximum step, and ngspice then takes the print step as its largest internal step, so a 645 ns record needed at least 32,000 points between edges where nothing moves. Both decks now allow steps up to 100 ps and leave the edges to the truncation-error control. In scratch copies of the decks, power at tt gave 2.8565 mW in 220 s (2.8566 mW in 694 s before), and function gave the same worst error and code-0 spread at tt and ss_cold_low to the printed digits, and at ff_hot 0.12748 and 0.04297 LSB against 0.12762 and 0.04347 LSB, in 196 to 209 s a corner.
