@@ -26,7 +26,7 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
      - Trim moves all 31 A2 units, so the trimmed INL near codes 31 and 992 has a sigma of 5.2 unit sigmas. At 0.37 % units ten seeds stay within 1.0 LSB with a probability of only 0.23.
      - blocks inl_trimmed
      - A2 units are sized for 0.2 % (W = 60 um, L = 12 um, lvt) in pecarry_msb.
-     - inl_trimmed in the linearity bench, measured on the real-number model at three corners and ten seeds (0.432 LSB worst in `signoff run signoff/pecarry.toml` on commit 44558d9). `make trim-seeds` covers only the carry of 200 seeds, not their INL
+     - inl_trimmed in the linearity bench, measured on the real-number model at three corners and ten seeds (0.432 LSB worst in the CI run of commit 13b9a90). `make trim-seeds` covers only the carry of 200 seeds, not their INL
    * - 4
      - A die read at -3.95 LSB needed code 32, which wrapped to 0. A die near zero kept code 16 and a second pass divided by a step measured over no change. The endpoint LSB moved with the trimmed error.
      - blocks the trim rules
@@ -36,7 +36,7 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
      - Register logic launching D from rising-edge flops changed D 0.2 to 0.5 ns after the edge and raced the macro's latches, while its slack rows looked only inside the logic.
      - blocks use with the logic
      - pecarry_ctrl launches D and T from falling-edge flops, constrained to 2 ns setup and hold against the rising edge.
-     - logic_slack_slow and logic_slack_fast (0.822 ns and 0.295 ns with the 5 % derate) and logic_bench, which checks every change of D and T against the rising edge (438 timing checks, none failed), all in `signoff run signoff/pecarry.toml` on commit 44558d9
+     - logic_slack_slow and logic_slack_fast (0.822 ns and 0.295 ns with the 5 % derate) and logic_bench, which checks every change of D and T against the rising edge (438 timing checks, none failed), all in the CI run of commit 13b9a90
    * - 6
      - The OTA output can rise only to D plus the pair's threshold, while VREG must reach D plus Vgs of M2c. At ff_hot both were near 0.79 V with an lvt pair, so the loop would saturate at some corners only.
      - likely blocks model agreement and the carry
@@ -65,7 +65,7 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 11
      - The power and ripple runs at reltol 1e-4 each took 5 to 10 CPU minutes, and a fault that reran 30 linearity runs took 45 CPU minutes.
      - minor
-     - The ripple bench stops the clock after loading code 1023, the OTA and logic faults rerun short benches, only the model fault reruns the 30 linearity runs, and a linearity run stays under one CPU minute (13 to 44 s in `signoff run signoff/pecarry.toml` on commit 44558d9).
+     - The ripple bench stops the clock after loading code 1023, the OTA and logic faults rerun short benches, only the model fault reruns the 30 linearity runs, and a linearity run stays under one CPU minute (13 to 35 s in the CI run of commit 13b9a90).
      - .ci/run prints its wall time
    * - 12
      - A start-up bench that takes its final value from the end of its own record passes a DAC whose bias settles too slowly to reach it, and passes a DAC that never starts.

@@ -20,11 +20,11 @@ The five LSBs come from array A1 of 1 uA units (CS1). The five MSBs come from ar
 
 ## Results
 
-The figures below are the worst over the corners and mismatch seeds of each row, as printed by `signoff run signoff/pecarry.toml` and `signoff run signoff/pecarry_lsb.toml` on commit 44558d9, both SIGNOFF PASS. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and the project's own ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each of their corners. The LSB core pecarry_lsb (A1, A11, CM12 and their decoupling) is simulated from its extracted layout in every row, and every other block from its schematic with junction areas and estimated wire loads. The Run column names the bench, and "(model)" marks the rows that the real-number model measures with its parameters from the transistors at the same corner and seed.
+The figures below are the worst over the corners and mismatch seeds of each row, as printed by `signoff run signoff/pecarry.toml` and `signoff run signoff/pecarry_lsb.toml` in the CI run of commit 13b9a90 (.ci/run on a clean clone, 997 s), both SIGNOFF PASS. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and the project's own ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each of their corners. The LSB core pecarry_lsb (A1, A11, CM12 and their decoupling) is simulated from its extracted layout in every row, and every other block from its schematic with junction areas and estimated wire loads. The Run column names the bench, and "(model)" marks the rows that the real-number model measures with its parameters from the transistors at the same corner and seed.
 
 | Row | Worst | Where | Limit | Run |
 |---|---|---|---|---|
-| Whole DAC at 100 MS/s, settled error from the endpoint line (function_tt, function) | 0.128 LSB | ff_hot | at most 1.0 LSB | function |
+| Whole DAC at 100 MS/s, settled error from the endpoint line (function_tt, function) | 0.127 LSB | ff_hot | at most 1.0 LSB | function |
 | Full-scale current from codes 0 and 1023 (full_scale, the project's own row) | 1023.7 to 1025.0 uA | | 972 to 1074 uA | function |
 | Spread of code 0 over its twelve visits (memory, the project's own row) | 0.043 LSB | ff_hot | at most 0.1 LSB | function |
 | Power-up settling after the 1 us ramp (startup) | 3.93 us | ss_cold | at most 10 us | startup |

@@ -55,13 +55,13 @@ A code loaded on rising edge n leaves pecarry_ctrl on the falling edge that foll
 
 ## Electrical characteristics
 
-The figures below are the worst over the corners and mismatch seeds of each row, from `signoff run signoff/pecarry.toml` on commit 44558d9 (SIGNOFF PASS). The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each corner they list. In the Source column, "transistors" means the whole current path in ngspice with the LSB core from its extracted layout and every other block from its schematic with junction areas and estimated wire loads, and "model" means the real-number model with its parameters from the transistors at the same corner and seed.
+The figures below are the worst over the corners and mismatch seeds of each row, from `signoff run signoff/pecarry.toml` in the CI run of commit 13b9a90 (.ci/run on a clean clone, SIGNOFF PASS). The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each corner they list. In the Source column, "transistors" means the whole current path in ngspice with the LSB core from its extracted layout and every other block from its schematic with junction areas and estimated wire loads, and "model" means the real-number model with its parameters from the transistors at the same corner and seed.
 
 | Parameter | Conditions | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
 | Resolution | | | 10 bits | | |
 | Full-scale current | codes 0 and 1023, 100 ohm per side | 972 to 1074 uA | 1023.7 to 1025.0 uA | ss_cold_low | transistors, function bench |
-| Settled output error from the endpoint line | 32 codes at 100 MS/s | at most 1.0 LSB | 0.128 LSB | ff_hot | transistors, function bench |
+| Settled output error from the endpoint line | 32 codes at 100 MS/s | at most 1.0 LSB | 0.127 LSB | ff_hot | transistors, function bench |
 | Spread of code 0 over its twelve visits | 100 MS/s | at most 0.1 LSB | 0.043 LSB | ff_hot | transistors, function bench |
 | Major-carry DNL after trim | trim code held from 25 C and 1.8 V | at most 0.7 LSB | 0.181 LSB | ff_hot, seed 5 | transistors, linearity bench |
 | Major-carry DNL after trim | 1.62 V and 110 C, each process | at most 0.7 LSB | 0.156 LSB | ff, seed 5 | transistors, linearity bench |
@@ -82,7 +82,7 @@ The figures below are the worst over the corners and mismatch seeds of each row,
 | pecarry_ctrl, worst setup or hold slack | ss 100 C 1.60 V, 5 % derate | at least 0 ns | 0.822 ns | | logic_flow |
 | pecarry_ctrl, worst setup or hold slack | ff -40 C 1.95 V, 5 % derate | at least 0 ns | 0.295 ns | | logic_flow |
 
-The drawn LSB core passes both DRC decks with no error and matches its schematic in LVS (`signoff run signoff/pecarry_lsb.toml`, SIGNOFF PASS on the same commit). The stretch rows are printed and gate nothing. Noise is not given, because ngspice has no periodic noise analysis.
+The drawn LSB core passes both DRC decks with no error and matches its schematic in LVS (`signoff run signoff/pecarry_lsb.toml`, SIGNOFF PASS in the same CI run). The stretch rows are printed and gate nothing. Noise is not given, because ngspice has no periodic noise analysis.
 
 ## Trim procedure
 

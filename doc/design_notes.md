@@ -80,4 +80,4 @@ At ss_cold the bit-9 slice overshoots by about 20 uA at 1.3 ns after the edge an
 
 ## Function and power runs held to 20 ps steps
 
-In CI the function runs (about 550 s each) and the power run (694 s) lay end to end on the critical path, and .ci/run took 29 minutes against a target of 30. Both decks gave tran a print step of 20 ps and no maximum step, and ngspice then takes the print step as its largest internal step, so a 645 ns record needed at least 32,000 points between edges where nothing moves. Both decks now allow steps up to 100 ps and leave the edges to the truncation-error control. In scratch copies of the decks, power at tt gave 2.8565 mW in 220 s (2.8566 mW in 694 s before), and function gave the same worst error and code-0 spread at tt and ss_cold_low to the printed digits, and at ff_hot 0.12748 and 0.04297 LSB against 0.12762 and 0.04347 LSB, in 196 to 209 s a corner.
+In CI the function runs (about 550 s each) and the power run (694 s) lay end to end on the critical path, and .ci/run took 29 minutes against a target of 30 (it then failed at its last step, because `make check` printed the empty pending list with a grep that found no line). Both decks gave tran a print step of 20 ps and no maximum step, and ngspice then takes the print step as its largest internal step, so a 645 ns record needed at least 32,000 points between edges where nothing moves. Both decks now allow steps up to 100 ps and leave the edges to the truncation-error control. In scratch copies of the decks, power at tt gave 2.8565 mW in 220 s (2.8566 mW in 694 s before), and function gave the same worst error and code-0 spread at tt and ss_cold_low to the printed digits, and at ff_hot 0.12748 and 0.04297 LSB against 0.12762 and 0.04347 LSB, in 196 to 209 s a corner. The CI run of commit 13b9a90 then took 997 s in all.
