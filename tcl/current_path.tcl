@@ -27,6 +27,20 @@ proc ::current_path::write_includes {out header netlist blocks label} {
     puts $out ".include [file join $root spice pecarry_dac.spice]"
 }
 
+# Write the supply, the reference and the analog core, with nodesets near the solution
+# The core comes first in every deck, so that under mismatch each deck draws the same devices.
+proc ::current_path::write_core {out} {
+    puts $out {
+vdd VDD 0 {vdd}
+iref VDD IREF 10u
+rref IREF 0 20meg
+cref IREF 0 0.5p
+
+xcore VDD 0 IREF T0 T1 T2 T3 T4 VREG VREG VBPC VH X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 pecarry_core
+.nodeset v(IREF)=0.89 v(xcore.VBP1)={vdd-1.0} v(VBPC)={vdd-1.25} v(xcore.TOP1)=0.7 v(xcore.TOP2)={vdd-1.0}
+.nodeset v(xcore.DM1)=0.2 v(xcore.DM2)=0.2 v(VREG)=0.72 v(VH)=0.8}
+}
+
 # Write the deck of one die
 proc ::current_path::write_deck {deck header netlist label} {
     variable switchWidths
@@ -35,17 +49,9 @@ proc ::current_path::write_deck {deck header netlist label} {
     set out [open $deck w]
     puts $out "* Pecarry static current path"
     write_includes $out $header $netlist $blocks $label
-    puts $out {
-vdd VDD 0 {vdd}
-iref VDD IREF 10u
-rref IREF 0 20meg
-cref IREF 0 0.5p
-
-xcore VDD 0 IREF T0 T1 T2 T3 T4 VREG VREG VBPC VH X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 pecarry_core
-rp OUTP 0 100
+    write_core $out
+    puts $out {rp OUTP 0 100
 rn OUTN 0 100
-.nodeset v(IREF)=0.89 v(xcore.VBP1)={vdd-1.0} v(VBPC)={vdd-1.25} v(xcore.TOP1)=0.7 v(xcore.TOP2)={vdd-1.0}
-.nodeset v(xcore.DM1)=0.2 v(xcore.DM2)=0.2 v(VREG)=0.72 v(VH)=0.8
 .options reltol=1e-6 vntol=1e-9 abstol=1e-13
 }
 

@@ -278,21 +278,15 @@ proc ::model::read_ua_table {path} {
 
 # Write the deck of one bit slice: clock buffer, bit 9's latch, driver and switch pair on the
 # whole current path, the other switches held at code 0, and the output loads
-# The core and the switches come first and in the static deck's order, so that under mismatch
-# they draw the same devices as the operating points they are compared with.
+# The switches follow the core in the static deck's order, so that under mismatch they draw the
+# same devices as the operating points they are compared with.
 proc ::model::write_slice_deck {deck header netlist label} {
     set blocks [concat $current_path::blocks {pecarry_latch pecarry_driver pecarry_clkbuf}]
 
     set out [open $deck w]
     puts $out "* Pecarry bit-9 slice"
     current_path::write_includes $out $header $netlist $blocks $label
-    puts $out {
-vdd VDD 0 {vdd}
-iref VDD IREF 10u
-rref IREF 0 20meg
-cref IREF 0 0.5p
-xcore VDD 0 IREF T0 T1 T2 T3 T4 VREG VREG VBPC VH X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 pecarry_core
-}
+    current_path::write_core $out
     # switches in the static deck's order, bits 0 to 8 held off
     for {set bit 0} {$bit < 10} {incr bit} {
         puts $out "xsw$bit X$bit GP$bit GN$bit OUTP OUTN 0 pecarry_switch w=[lindex $current_path::switchWidths $bit]"
@@ -328,8 +322,6 @@ cwop OUTP 0 60f
 cwon OUTN 0 60f
 
 * Start at code 0
-.nodeset v(IREF)=0.89 v(xcore.VBP1)={vdd-1.0} v(VBPC)={vdd-1.25} v(xcore.TOP1)=0.7 v(xcore.TOP2)={vdd-1.0}
-.nodeset v(xcore.DM1)=0.2 v(xcore.DM2)=0.2 v(VREG)=0.72 v(VH)=0.8
 .ic v(xlat9.slave)=0 v(xlat9.slaveb)={vdd} v(Q9)=0 v(QB9)={vdd}
 .options reltol=1e-4
 
