@@ -24,38 +24,30 @@ rt2 T2 0 100
 rt3 T3 0 100
 rt4 T4 VDD 100
 
-
-* Switch pairs at code 1023
-xsw0 X0 GP0 GN0 OUTP OUTN 0 pecarry_switch w=0.42
-rgp0 GP0 0 100
-rgn0 GN0 VH 100
-xsw1 X1 GP1 GN1 OUTP OUTN 0 pecarry_switch w=0.42
-rgp1 GP1 0 100
-rgn1 GN1 VH 100
-xsw2 X2 GP2 GN2 OUTP OUTN 0 pecarry_switch w=0.64
-rgp2 GP2 0 100
-rgn2 GN2 VH 100
-xsw3 X3 GP3 GN3 OUTP OUTN 0 pecarry_switch w=1.25
-rgp3 GP3 0 100
-rgn3 GN3 VH 100
-xsw4 X4 GP4 GN4 OUTP OUTN 0 pecarry_switch w=2.5
-rgp4 GP4 0 100
-rgn4 GN4 VH 100
-xsw5 X5 GP5 GN5 OUTP OUTN 0 pecarry_switch w=5
-rgp5 GP5 0 100
-rgn5 GN5 VH 100
-xsw6 X6 GP6 GN6 OUTP OUTN 0 pecarry_switch w=10
-rgp6 GP6 0 100
-rgn6 GN6 VH 100
-xsw7 X7 GP7 GN7 OUTP OUTN 0 pecarry_switch w=20
-rgp7 GP7 0 100
-rgn7 GN7 VH 100
-xsw8 X8 GP8 GN8 OUTP OUTN 0 pecarry_switch w=40
-rgp8 GP8 0 100
-rgn8 GN8 VH 100
-xsw9 X9 GP9 GN9 OUTP OUTN 0 pecarry_switch w=80
-rgp9 GP9 0 100
-rgn9 GN9 VH 100
+* Drivers and switch pairs at code 1023
+xsteer VDD 0 VH Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 OUTP OUTN pecarry_steer
+vq QS 0 {vdd}
+vqb QBS 0 0
+rq0 QS Q0 100
+rqb0 QBS QB0 100
+rq1 QS Q1 100
+rqb1 QBS QB1 100
+rq2 QS Q2 100
+rqb2 QBS QB2 100
+rq3 QS Q3 100
+rqb3 QBS QB3 100
+rq4 QS Q4 100
+rqb4 QBS QB4 100
+rq5 QS Q5 100
+rqb5 QBS QB5 100
+rq6 QS Q6 100
+rqb6 QBS QB6 100
+rq7 QS Q7 100
+rqb7 QBS QB7 100
+rq8 QS Q8 100
+rqb8 QBS QB8 100
+rq9 QS Q9 100
+rqb9 QBS QB9 100
 rp OUTP 0 100
 cp OUTP 0 0.5p
 rn OUTN 0 100

@@ -33,8 +33,8 @@ rd9 DS DIN9 100
 * Start every latch at code 0
 * Left free, the operating point can put the latches at code 1023, and the step that follows at
 * 5 ns leaves the off-level rail VH still recovering when the measured step arrives.
-.ic v(xdac.xlat0.slave)=0 v(xdac.xlat1.slave)=0 v(xdac.xlat2.slave)=0 v(xdac.xlat3.slave)=0 v(xdac.xlat4.slave)=0 v(xdac.xlat5.slave)=0 v(xdac.xlat6.slave)=0 v(xdac.xlat7.slave)=0 v(xdac.xlat8.slave)=0 v(xdac.xlat9.slave)=0
-.ic v(xdac.xlat0.slaveb)={vdd} v(xdac.xlat1.slaveb)={vdd} v(xdac.xlat2.slaveb)={vdd} v(xdac.xlat3.slaveb)={vdd} v(xdac.xlat4.slaveb)={vdd} v(xdac.xlat5.slaveb)={vdd} v(xdac.xlat6.slaveb)={vdd} v(xdac.xlat7.slaveb)={vdd} v(xdac.xlat8.slaveb)={vdd} v(xdac.xlat9.slaveb)={vdd}
+.ic v(xdac.xretime.xlat0.slave)=0 v(xdac.xretime.xlat1.slave)=0 v(xdac.xretime.xlat2.slave)=0 v(xdac.xretime.xlat3.slave)=0 v(xdac.xretime.xlat4.slave)=0 v(xdac.xretime.xlat5.slave)=0 v(xdac.xretime.xlat6.slave)=0 v(xdac.xretime.xlat7.slave)=0 v(xdac.xretime.xlat8.slave)=0 v(xdac.xretime.xlat9.slave)=0
+.ic v(xdac.xretime.xlat0.slaveb)={vdd} v(xdac.xretime.xlat1.slaveb)={vdd} v(xdac.xretime.xlat2.slaveb)={vdd} v(xdac.xretime.xlat3.slaveb)={vdd} v(xdac.xretime.xlat4.slaveb)={vdd} v(xdac.xretime.xlat5.slaveb)={vdd} v(xdac.xretime.xlat6.slaveb)={vdd} v(xdac.xretime.xlat7.slaveb)={vdd} v(xdac.xretime.xlat8.slaveb)={vdd} v(xdac.xretime.xlat9.slaveb)={vdd}
 .ic v(xdac.Q0)=0 v(xdac.Q1)=0 v(xdac.Q2)=0 v(xdac.Q3)=0 v(xdac.Q4)=0 v(xdac.Q5)=0 v(xdac.Q6)=0 v(xdac.Q7)=0 v(xdac.Q8)=0 v(xdac.Q9)=0
 .ic v(xdac.QB0)={vdd} v(xdac.QB1)={vdd} v(xdac.QB2)={vdd} v(xdac.QB3)={vdd} v(xdac.QB4)={vdd} v(xdac.QB5)={vdd} v(xdac.QB6)={vdd} v(xdac.QB7)={vdd} v(xdac.QB8)={vdd} v(xdac.QB9)={vdd}
 

@@ -28,67 +28,81 @@ cwvbp1 VBP1 VSS 10f
 cwvbpc VBPC VSS 20f
 .ends pecarry_core
 
+.subckt pecarry_retime VDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9
+
+* Clock
+xclk VDD VSS CLK CK CKB pecarry_clkbuf
+
+* Latches
+xlat0 VDD VSS D0 CK CKB Q0 QB0 pecarry_latch
+xlat1 VDD VSS D1 CK CKB Q1 QB1 pecarry_latch
+xlat2 VDD VSS D2 CK CKB Q2 QB2 pecarry_latch
+xlat3 VDD VSS D3 CK CKB Q3 QB3 pecarry_latch
+xlat4 VDD VSS D4 CK CKB Q4 QB4 pecarry_latch
+xlat5 VDD VSS D5 CK CKB Q5 QB5 pecarry_latch
+xlat6 VDD VSS D6 CK CKB Q6 QB6 pecarry_latch
+xlat7 VDD VSS D7 CK CKB Q7 QB7 pecarry_latch
+xlat8 VDD VSS D8 CK CKB Q8 QB8 pecarry_latch
+xlat9 VDD VSS D9 CK CKB Q9 QB9 pecarry_latch
+
+* Wire loads
+cwck CK VSS 40f
+cwckb CKB VSS 40f
+.ends pecarry_retime
+
+.subckt pecarry_steer VDD VSS VH Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 OUTP OUTN
+
+* Bit 0
+xdrv0 VDD VSS VH Q0 QB0 GP0 GN0 pecarry_driver size=0.5
+xsw0 X0 GP0 GN0 OUTP OUTN VSS pecarry_switch w=0.42
+
+* Bit 1
+xdrv1 VDD VSS VH Q1 QB1 GP1 GN1 pecarry_driver size=0.5
+xsw1 X1 GP1 GN1 OUTP OUTN VSS pecarry_switch w=0.42
+
+* Bit 2
+xdrv2 VDD VSS VH Q2 QB2 GP2 GN2 pecarry_driver size=0.5
+xsw2 X2 GP2 GN2 OUTP OUTN VSS pecarry_switch w=0.64
+
+* Bit 3
+xdrv3 VDD VSS VH Q3 QB3 GP3 GN3 pecarry_driver size=0.5
+xsw3 X3 GP3 GN3 OUTP OUTN VSS pecarry_switch w=1.25
+
+* Bit 4
+xdrv4 VDD VSS VH Q4 QB4 GP4 GN4 pecarry_driver size=0.5
+xsw4 X4 GP4 GN4 OUTP OUTN VSS pecarry_switch w=2.5
+
+* Bit 5
+xdrv5 VDD VSS VH Q5 QB5 GP5 GN5 pecarry_driver size=0.6
+xsw5 X5 GP5 GN5 OUTP OUTN VSS pecarry_switch w=5
+
+* Bit 6
+xdrv6 VDD VSS VH Q6 QB6 GP6 GN6 pecarry_driver size=0.9
+xsw6 X6 GP6 GN6 OUTP OUTN VSS pecarry_switch w=10
+
+* Bit 7
+xdrv7 VDD VSS VH Q7 QB7 GP7 GN7 pecarry_driver size=1.8
+xsw7 X7 GP7 GN7 OUTP OUTN VSS pecarry_switch w=20
+
+* Bit 8
+xdrv8 VDD VSS VH Q8 QB8 GP8 GN8 pecarry_driver size=4
+xsw8 X8 GP8 GN8 OUTP OUTN VSS pecarry_switch w=40
+
+* Bit 9
+xdrv9 VDD VSS VH Q9 QB9 GP9 GN9 pecarry_driver size=8
+xsw9 X9 GP9 GN9 OUTP OUTN VSS pecarry_switch w=80
+.ends pecarry_steer
+
 .subckt pecarry_dac VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 T0 T1 T2 T3 T4 OUTP OUTN
 
 * Analog core
 xcore VDD VSS IREF T0 T1 T2 T3 T4 VREG VREG VBPC VH X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 pecarry_core
 
-* Clock
-xclk VDD VSS CLK CK CKB pecarry_clkbuf
-
-* Bit 0
-xlat0 VDD VSS D0 CK CKB Q0 QB0 pecarry_latch
-xdrv0 VDD VSS VH Q0 QB0 GP0 GN0 pecarry_driver size=0.5
-xsw0 X0 GP0 GN0 OUTP OUTN VSS pecarry_switch w=0.42
-
-* Bit 1
-xlat1 VDD VSS D1 CK CKB Q1 QB1 pecarry_latch
-xdrv1 VDD VSS VH Q1 QB1 GP1 GN1 pecarry_driver size=0.5
-xsw1 X1 GP1 GN1 OUTP OUTN VSS pecarry_switch w=0.42
-
-* Bit 2
-xlat2 VDD VSS D2 CK CKB Q2 QB2 pecarry_latch
-xdrv2 VDD VSS VH Q2 QB2 GP2 GN2 pecarry_driver size=0.5
-xsw2 X2 GP2 GN2 OUTP OUTN VSS pecarry_switch w=0.64
-
-* Bit 3
-xlat3 VDD VSS D3 CK CKB Q3 QB3 pecarry_latch
-xdrv3 VDD VSS VH Q3 QB3 GP3 GN3 pecarry_driver size=0.5
-xsw3 X3 GP3 GN3 OUTP OUTN VSS pecarry_switch w=1.25
-
-* Bit 4
-xlat4 VDD VSS D4 CK CKB Q4 QB4 pecarry_latch
-xdrv4 VDD VSS VH Q4 QB4 GP4 GN4 pecarry_driver size=0.5
-xsw4 X4 GP4 GN4 OUTP OUTN VSS pecarry_switch w=2.5
-
-* Bit 5
-xlat5 VDD VSS D5 CK CKB Q5 QB5 pecarry_latch
-xdrv5 VDD VSS VH Q5 QB5 GP5 GN5 pecarry_driver size=0.6
-xsw5 X5 GP5 GN5 OUTP OUTN VSS pecarry_switch w=5
-
-* Bit 6
-xlat6 VDD VSS D6 CK CKB Q6 QB6 pecarry_latch
-xdrv6 VDD VSS VH Q6 QB6 GP6 GN6 pecarry_driver size=0.9
-xsw6 X6 GP6 GN6 OUTP OUTN VSS pecarry_switch w=10
-
-* Bit 7
-xlat7 VDD VSS D7 CK CKB Q7 QB7 pecarry_latch
-xdrv7 VDD VSS VH Q7 QB7 GP7 GN7 pecarry_driver size=1.8
-xsw7 X7 GP7 GN7 OUTP OUTN VSS pecarry_switch w=20
-
-* Bit 8
-xlat8 VDD VSS D8 CK CKB Q8 QB8 pecarry_latch
-xdrv8 VDD VSS VH Q8 QB8 GP8 GN8 pecarry_driver size=4
-xsw8 X8 GP8 GN8 OUTP OUTN VSS pecarry_switch w=40
-
-* Bit 9
-xlat9 VDD VSS D9 CK CKB Q9 QB9 pecarry_latch
-xdrv9 VDD VSS VH Q9 QB9 GP9 GN9 pecarry_driver size=8
-xsw9 X9 GP9 GN9 OUTP OUTN VSS pecarry_switch w=80
+* Retiming and switches
+xretime VDD VSS CLK D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 pecarry_retime
+xsteer VDD VSS VH Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 OUTP OUTN pecarry_steer
 
 * Wire loads
-cwck CK VSS 40f
-cwckb CKB VSS 40f
 cwop OUTP VSS 60f
 cwon OUTN VSS 60f
 .ends pecarry_dac

@@ -2,10 +2,11 @@
 
 namespace eval ::current_path {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable switchWidths {0.42 0.42 0.64 1.25 2.5 5 10 20 40 80}
-    variable blocks {pecarry_bias pecarry_lsb pecarry_trim pecarry_ota pecarry_msb pecarry_switch}
+    variable blocks {pecarry_bias pecarry_lsb pecarry_trim pecarry_ota pecarry_msb pecarry_switch pecarry_driver}
     variable spice ""
     variable log ""
+    variable supply ""
+    variable behavior hsa
 }
 
 # Include the models, the netlist and the schematic of every block the netlist lacks
@@ -42,8 +43,9 @@ xcore VDD 0 IREF T0 T1 T2 T3 T4 VREG VREG VBPC VH X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 
 }
 
 # Write the deck of one die
+# Each driver's Q and QB and each trim input come from a bench source through 100 ohm, which the
+# readings alter between VSS and the supply.
 proc ::current_path::write_deck {deck header netlist label} {
-    variable switchWidths
     variable blocks
 
     set out [open $deck w]
@@ -55,21 +57,30 @@ rn OUTN 0 100
 .options reltol=1e-6 vntol=1e-9 abstol=1e-13
 }
 
-    # Tie each switch gate through 100 ohm
-    puts $out "* Switch gates, each tied through 100 ohm to VSS (on) or to the off-level rail VH"
-    for {set bit 0} {$bit < 10} {incr bit} {
-        puts $out "xsw$bit X$bit GP$bit GN$bit OUTP OUTN 0 pecarry_switch w=[lindex $switchWidths $bit]"
-        puts $out "rgpon$bit GP$bit 0 100\nrgpoff$bit GP$bit VH 1e12"
-        puts $out "rgnon$bit GN$bit 0 1e12\nrgnoff$bit GN$bit VH 100"
+    # drivers and switches of the macro
+    set q [lmap bit [Bits] {string cat Q $bit}]
+    set qb [lmap bit [Bits] {string cat QB $bit}]
+    set x [lmap bit [Bits] {string cat X $bit}]
+    puts $out "xsteer VDD 0 VH $q $qb $x OUTP OUTN pecarry_steer"
+
+    # driver inputs at code 0
+    puts $out "* Driver inputs"
+    foreach bit [Bits] {
+        puts $out "vq$bit QS$bit 0 dc 0\nrq$bit QS$bit Q$bit 100"
+        puts $out "vqb$bit QBS$bit 0 dc {vdd}\nrqb$bit QBS$bit QB$bit 100"
     }
 
-    # Tie the trim inputs
-    puts $out "* Trim inputs through 100 ohm"
+    # trim inputs at code 16
+    puts $out "* Trim inputs"
     for {set bit 0} {$bit < 5} {incr bit} {
-        puts $out "rtlow$bit T$bit 0 100\nrthigh$bit T$bit VDD 1e12"
+        puts $out "vt$bit TS$bit 0 dc [expr {$bit == 4 ? "{vdd}" : 0}]\nrt$bit TS$bit T$bit 100"
     }
     puts $out ".end"
     close $out
+}
+
+proc ::current_path::Bits {} {
+    return {0 1 2 3 4 5 6 7 8 9}
 }
 
 # Start one ngspice on a deck
@@ -79,6 +90,15 @@ proc ::current_path::start {deck logPath} {
     set spice [open [list |ngspice -p $deck 2>@1] r+]
     fconfigure $spice -buffering line
     set log [open $logPath w]
+
+    # Check the start-up file of the sign-off run
+    # Without it ngspice reads the kit's mismatch in another mode and draws another die.
+    variable behavior
+    set lines [send [list "echo compatibility \$ngbehavior"]]
+    if {[lsearch -regexp $lines "^compatibility $behavior\$"] < 0} {
+        stop
+        error "ngspice runs without compatibility mode $behavior, so its die would differ from the sign-off run"
+    }
 }
 
 # Stop ngspice and close its log
@@ -123,33 +143,31 @@ proc ::current_path::send {commands} {
 
 # Steer each bit of a code
 proc ::current_path::code_commands {code} {
+    variable supply
+    if {$supply eq ""} {
+        error "the supply is not set"
+    }
     set commands {}
-    for {set bit 0} {$bit < 10} {incr bit} {
-        if {($code >> $bit) & 1} {
-            lappend commands "alter rgpon$bit 100" "alter rgpoff$bit 1e12" "alter rgnon$bit 1e12" "alter rgnoff$bit 100"
-        } else {
-            lappend commands "alter rgpon$bit 1e12" "alter rgpoff$bit 100" "alter rgnon$bit 100" "alter rgnoff$bit 1e12"
-        }
+    foreach bit [Bits] {
+        set high [expr {($code >> $bit) & 1}]
+        lappend commands "alter vq$bit dc=[expr {$high ? $supply : 0}]" "alter vqb$bit dc=[expr {$high ? 0 : $supply}]"
     }
     return $commands
 }
 
 # Drive the trim inputs with code k
 proc ::current_path::trim_commands {k} {
+    variable supply
     set commands {}
     for {set bit 0} {$bit < 5} {incr bit} {
-        if {($k >> $bit) & 1} {
-            lappend commands "alter rtlow$bit 1e12" "alter rthigh$bit 100"
-        } else {
-            lappend commands "alter rtlow$bit 100" "alter rthigh$bit 1e12"
-        }
+        lappend commands "alter vt$bit dc=[expr {($k >> $bit) & 1 ? $supply : 0}]"
     }
     return $commands
 }
 
 # Read the differential output current of one code, in amperes
 proc ::current_path::measure_code {code} {
-    set lines [send [concat [code_commands $code] {op {print v(outp) v(outn)}}]]
+    set lines [send [concat [code_commands $code] {op {print v(outp) v(outn)} {destroy all}}]]
     foreach line $lines {
         if {[regexp -nocase {transient op|stepping failed|error|singular} $line]} {
             error "operating point of code $code failed: $line"
@@ -178,8 +196,11 @@ proc ::current_path::measure {codes k} {
 }
 
 # Set supply and temperature
-proc ::current_path::set_conditions {vdd temp} {
-    send [list "alter vdd dc=$vdd" "alter rthigh0 1e12" "option temp=$temp"]
+# The trim inputs follow the new supply at the code they held.
+proc ::current_path::set_conditions {vdd temp {k 16}} {
+    variable supply
+    set supply $vdd
+    send [concat [list "alter vdd dc=$vdd" "option temp=$temp"] [trim_commands $k]]
 }
 
 # Format a table in microamperes

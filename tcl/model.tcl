@@ -276,23 +276,29 @@ proc ::model::read_ua_table {path} {
     return $table
 }
 
-# Write the deck of one bit slice: clock buffer, bit 9's latch, driver and switch pair on the
-# whole current path, the other switches held at code 0, and the output loads
-# The switches follow the core in the static deck's order, so that under mismatch they draw the
-# same devices as the operating points they are compared with.
+# Write the deck of one bit slice: clock buffer and the ten latches, drivers and switches on the
+# whole current path, with bit 9 stepping and the output loads
 proc ::model::write_slice_deck {deck header netlist label} {
-    set blocks [concat $current_path::blocks {pecarry_latch pecarry_driver pecarry_clkbuf}]
+    set blocks [concat $current_path::blocks {pecarry_latch pecarry_clkbuf}]
 
     set out [open $deck w]
     puts $out "* Pecarry bit-9 slice"
     current_path::write_includes $out $header $netlist $blocks $label
     current_path::write_core $out
-    # switches in the static deck's order, bits 0 to 8 held off
-    for {set bit 0} {$bit < 10} {incr bit} {
-        puts $out "xsw$bit X$bit GP$bit GN$bit OUTP OUTN 0 pecarry_switch w=[lindex $current_path::switchWidths $bit]"
-        if {$bit < 9} {
-            puts $out "rgp$bit GP$bit VH 100\nrgn$bit GN$bit 0 100"
-        }
+    set bits {0 1 2 3 4 5 6 7 8 9}
+    set d [lmap bit $bits {string cat D $bit}]
+    set q [lmap bit $bits {string cat Q $bit}]
+    set qb [lmap bit $bits {string cat QB $bit}]
+    set x [lmap bit $bits {string cat X $bit}]
+    puts $out "xsteer VDD 0 VH $q $qb $x OUTP OUTN pecarry_steer"
+    puts $out "xretime VDD 0 CLK $d $q $qb pecarry_retime"
+    foreach bit [lrange $bits 0 8] {
+        puts $out "rd$bit D$bit 0 100"
+    }
+
+    # start every latch at code 0
+    foreach bit $bits {
+        puts $out ".ic v(xretime.xlat$bit.slave)=0 v(xretime.xlat$bit.slaveb)={vdd} v(Q$bit)=0 v(QB$bit)={vdd}"
     }
     puts $out [string map [list @WAVE@ [file join [file dirname [file normalize $deck]] slice.txt]] {
 * Trim code 16
@@ -306,12 +312,7 @@ rt4 T4 VDD 100
 vclk CLKS 0 pulse(0 {vdd} 1.9n 0.2n 0.2n 4.8n 10n)
 rclk CLKS CLK 100
 vd DS 0 dc {vdd}
-rd DS D9 100
-xclk VDD 0 CLK CK CKB pecarry_clkbuf
-xlat9 VDD 0 D9 CK CKB Q9 QB9 pecarry_latch
-xdrv9 VDD 0 VH Q9 QB9 GP9 GN9 pecarry_driver size=8
-cwck CK 0 40f
-cwckb CKB 0 40f
+rd9 DS D9 100
 
 * Output loads
 rp OUTP 0 100
@@ -321,8 +322,6 @@ cn OUTN 0 0.5p
 cwop OUTP 0 60f
 cwon OUTN 0 60f
 
-* Start at code 0
-.ic v(xlat9.slave)=0 v(xlat9.slaveb)={vdd} v(Q9)=0 v(QB9)={vdd}
 .options reltol=1e-4
 
 .control
