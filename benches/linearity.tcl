@@ -56,33 +56,18 @@ if {[catch {
     fail $message
 }
 
-# Bit weights and trim step at the corner
+# Bit weights, trim step and settling at the corner
 puts "linearity: model parameters at $corner_temp C, $corner_vdd V"
 if {[catch {
-    set singles [dict merge $untrimmedTable [measure {1 2 4 8 16 32 64 128 256} 16]]
-    set weights [model::bit_weights $singles]
-    set stepCode $code
-    set stepTable $trimmedTable
-    if {$code == 16} {
-        set stepCode 17
-        set stepTable [measure {0 1023} 17]
-    }
-    set trimStep [model::trim_step $untrimmedTable $stepTable $stepCode]
+    set static [model::static_parameters measure $untrimmedTable $code $trimmedTable]
+    current_path::stop
+    set fit [model::settling_parameters $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
+        linearity $corner_vdd $untrimmedTable]
 } message]} {
     fail $message
 }
-current_path::stop
-
-# Settling of one bit slice at the corner
-set sliceDeck [file join $::env(SIGNOFF_DIR) slice.sp]
-model::write_slice_deck $sliceDeck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) linearity
-if {[catch {
-    lassign [model::run_slice $sliceDeck $corner_vdd] times values edge
-    set fit [model::fit_step $times $values $edge \
-        [expr {[linearity::current $untrimmedTable 0] * 1e6}] [expr {[linearity::current $untrimmedTable 512] * 1e6}]]
-} message]} {
-    fail $message
-}
+set weights [dict get $static weights]
+set trimStep [dict get $static trim_step]
 set params [file join $::env(SIGNOFF_DIR) model.params]
 model::write_params $params $weights $trimStep $fit
 puts "linearity: bit weights [join [lmap weight $weights {format %.4f $weight}]] uA"

@@ -6,9 +6,9 @@ module model_tb;
 
     parameter int TONE_SAMPLES = 1000;
     parameter int TONE_CYCLES = 99;
+    parameter int TONE_SETTLE = 16;
 
     localparam real PERIOD_PS = 10000.0;
-    localparam int  TONE_SETTLE = 16;
     localparam int  AVERAGE_POINTS = 20;
 
     logic       clk = 0;

@@ -247,8 +247,10 @@ proc ::model::write_params {path weights step fit} {
     close $channel
 }
 
-# Run the model over every code and the tone; return the paths of its three tables
-proc ::model::run {params trim directory} {
+# Run the model over every code and a tone; return the paths of its three tables
+# The tone is coherent, cycles in samples, played after warmup samples that settle the output, and
+# each sample is the output averaged over its clock period.
+proc ::model::run {params trim directory {samples 1000} {cycles 99} {warmup 16}} {
     variable root
     set binary [file join $directory model_tb.vvp]
     set tables [dict create trimmed [file join $directory model_static.txt] \
@@ -257,7 +259,8 @@ proc ::model::run {params trim directory} {
     foreach path [dict values $tables] {
         file delete $path
     }
-    exec iverilog -g2012 -o $binary [file join $root model pecarry_dac.sv] [file join $root benches model_tb.sv] 2>@1
+    exec iverilog -g2012 -o $binary -Pmodel_tb.TONE_SAMPLES=$samples -Pmodel_tb.TONE_CYCLES=$cycles \
+        -Pmodel_tb.TONE_SETTLE=$warmup [file join $root model pecarry_dac.sv] [file join $root benches model_tb.sv] 2>@1
     set output [exec vvp -n $binary +pecarry_params=$params +trim=$trim \
         +trimmed=[dict get $tables trimmed] +untrimmed=[dict get $tables untrimmed] \
         +tone=[dict get $tables tone] 2>@1]
@@ -265,6 +268,52 @@ proc ::model::run {params trim directory} {
         error "model run failed: $output"
     }
     return $tables
+}
+
+# Bit weights and trim step from an open current-path session
+# measure reads a list of codes at a trim code, as current_path::measure does. The trim step is read
+# between code 16 and the held code, whose full scale the caller may already have, or code 17 for a
+# die held at 16, so that the model is exact at the held code.
+proc ::model::static_parameters {measure untrimmed {code 16} {trimmed {}}} {
+    set singles [dict merge $untrimmed [{*}$measure {1 2 4 8 16 32 64 128 256} 16]]
+    if {$code == 16} {
+        set code 17
+        set trimmed {}
+    }
+    if {![dict exists $trimmed 0] || ![dict exists $trimmed 1023]} {
+        set trimmed [{*}$measure {0 1023} $code]
+    }
+    return [dict create weights [bit_weights $singles] trim_step [trim_step $untrimmed $trimmed $code]]
+}
+
+# Settling from the slice deck, fitted against the settled levels of the static table
+proc ::model::settling_parameters {directory header netlist label vdd untrimmed} {
+    set deck [file join $directory slice.sp]
+    write_slice_deck $deck $header $netlist $label
+    lassign [run_slice $deck $vdd] times values edge
+    return [fit_step $times $values $edge \
+        [expr {[linearity::current $untrimmed 0] * 1e6}] [expr {[linearity::current $untrimmed 512] * 1e6}]]
+}
+
+# Extract every model parameter of one die at a corner into directory/model.params
+# It runs its own ngspice sessions: operating points of the static current path at trim code 16,
+# then the slice transient.
+proc ::model::extract {directory header netlist label vdd temp} {
+    current_path::write_deck [file join $directory model_static.sp] $header $netlist $label
+    current_path::start [file join $directory model_static.sp] [file join $directory model_static.log]
+    if {[catch {
+        current_path::set_conditions $vdd $temp
+        set untrimmed [current_path::measure {0 511 512 1023} 16]
+        set static [static_parameters current_path::measure $untrimmed]
+    } message]} {
+        current_path::stop
+        error $message
+    }
+    current_path::stop
+    set fit [settling_parameters $directory $header $netlist $label $vdd $untrimmed]
+    set params [file join $directory model.params]
+    write_params $params [dict get $static weights] [dict get $static trim_step] $fit
+    return $params
 }
 
 # Read a "code current_ua" table into a dict of amperes
