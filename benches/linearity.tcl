@@ -61,19 +61,21 @@ puts "linearity: model parameters at $corner_temp C, $corner_vdd V"
 if {[catch {
     set static [model::static_parameters measure $untrimmedTable $code $trimmedTable]
     current_path::stop
-    set fit [model::settling_parameters $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
-        linearity $corner_vdd $untrimmedTable]
+    set weights [dict get $static weights]
+    set fits [model::settling_parameters $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
+        linearity $corner_vdd $weights]
 } message]} {
     fail $message
 }
-set weights [dict get $static weights]
 set trimStep [dict get $static trim_step]
 set params [file join $::env(SIGNOFF_DIR) model.params]
-model::write_params $params $weights $trimStep $fit
-puts "linearity: bit weights [join [lmap weight $weights {format %.4f $weight}]] uA"
-dict with fit {
-    puts [format "linearity: trim step %.4f uA a unit, delay %.3f ns, rise %.3f ns, ring %.4f over %.3f ns, tail %.5f over %.2f ns" \
-        $trimStep $delay_ns $rise_ns $ring_fraction $ring_ns $tail_fraction $tail_ns]
+model::write_params $params $weights $trimStep $fits
+puts [format "linearity: trim step %.4f uA a unit" $trimStep]
+foreach weight $weights fit $fits bit {0 1 2 3 4 5 6 7 8 9} {
+    dict with fit {
+        puts [format "linearity: bit %d %.4f uA, delay %.3f ns, rise %.3f ns, ring %.4f over %.3f ns, tail %.5f over %.2f ns" \
+            $bit $weight $delay_ns $rise_ns $ring_fraction $ring_ns $tail_fraction $tail_ns]
+    }
 }
 
 # Model over every code and the tone, at the held trim code

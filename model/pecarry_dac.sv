@@ -16,21 +16,21 @@ module pecarry_dac #(
 
     // Output currents are in microamps, times in nanoseconds
 
-    // measured parameters
+    // measured parameters, each bit with its own step response
     real bit_ua [10];
     real trim_step_ua;
-    real delay_ns;
-    real rise_ns;
-    real ring_fraction, ring_ns;
-    real tail_fraction, tail_ns;
+    real delay_ns [10];
+    real rise_ns [10];
+    real ring_fraction [10], ring_ns [10];
+    real tail_fraction [10], tail_ns [10];
 
     // read the parameter file
     // A +pecarry_params=FILE plusarg overrides the file of the parameter PARAMS.
     string params_file = PARAMS;
 
     initial begin
-        int    file, count, found;
-        string line, name;
+        int    file, count, found, b;
+        string line, name, field;
         real   value;
 
         void'($value$plusargs("pecarry_params=%s", params_file));
@@ -45,31 +45,37 @@ module pecarry_dac #(
             if (count != 2)
                 $fatal(1, "pecarry_dac: unreadable line in %s: %s", params_file, line);
             found++;
-            if (name.len() == 7 && name.substr(0, 2) == "bit" && name.substr(4, 6) == "_ua"
-                    && name[3] >= "0" && name[3] <= "9")
-                bit_ua[name[3] - "0"] = value;
-            else if (name == "trim_step_ua")
+            if (name == "trim_step_ua")
                 trim_step_ua = value;
-            else if (name == "delay_ns")
-                delay_ns = value;
-            else if (name == "rise_ns")
-                rise_ns = value;
-            else if (name == "ring_fraction")
-                ring_fraction = value;
-            else if (name == "ring_ns")
-                ring_ns = value;
-            else if (name == "tail_fraction")
-                tail_fraction = value;
-            else if (name == "tail_ns")
-                tail_ns = value;
-            else
+            else if (name.len() > 5 && name.substr(0, 2) == "bit" && name[3] >= "0" && name[3] <= "9"
+                    && name[4] == "_") begin
+                b = name[3] - "0";
+                field = name.substr(5, name.len() - 1);
+                if (field == "ua")
+                    bit_ua[b] = value;
+                else if (field == "delay_ns")
+                    delay_ns[b] = value;
+                else if (field == "rise_ns")
+                    rise_ns[b] = value;
+                else if (field == "ring_fraction")
+                    ring_fraction[b] = value;
+                else if (field == "ring_ns")
+                    ring_ns[b] = value;
+                else if (field == "tail_fraction")
+                    tail_fraction[b] = value;
+                else if (field == "tail_ns")
+                    tail_ns[b] = value;
+                else
+                    $fatal(1, "pecarry_dac: unknown parameter %s in %s", name, params_file);
+            end else
                 $fatal(1, "pecarry_dac: unknown parameter %s in %s", name, params_file);
         end
         $fclose(file);
-        if (found != 17)
-            $fatal(1, "pecarry_dac: %s holds %0d parameters, expected 17", params_file, found);
-        if (rise_ns <= 0.0 || ring_ns <= 0.0 || tail_ns <= 0.0 || delay_ns < 0.0)
-            $fatal(1, "pecarry_dac: time constants in %s must be positive", params_file);
+        if (found != 71)
+            $fatal(1, "pecarry_dac: %s holds %0d parameters, expected 71", params_file, found);
+        for (int i = 0; i < 10; i++)
+            if (rise_ns[i] <= 0.0 || ring_ns[i] <= 0.0 || tail_ns[i] <= 0.0 || delay_ns[i] < 0.0)
+                $fatal(1, "pecarry_dac: time constants of bit %0d in %s must be positive", i, params_file);
     end
 
     // A2 units behind each bit; the trim current rides on every one of them
@@ -82,106 +88,107 @@ module pecarry_dac #(
         return bit_ua[b] + (real'(trim) - 16.0) * trim_step_ua * a2_units(b);
     endfunction
 
-    // settled outputs of a code
-    function automatic real outp_ua(logic [9:0] code, logic [4:0] trim);
-        real sum = 0.0;
-        for (int b = 0; b < 10; b++)
-            if (code[b]) sum += weight_ua(b, trim);
-        return sum;
-    endfunction
-
-    function automatic real outn_ua(logic [9:0] code, logic [4:0] trim);
-        real sum = 0.0;
-        for (int b = 0; b < 10; b++)
-            if (!code[b]) sum += weight_ua(b, trim);
-        return sum;
-    endfunction
-
-    // Step response after the delay:
-    //   s(t) = 1 - (1 - a_ring - a_tail) exp(-t/rise) - a_ring exp(-t/ring) - a_tail exp(-t/tail)
-    // Each change adds its step to the three residues, which then decay on their own.
-    real target_p, target_n;
-    real rise_p, rise_n, ring_p, ring_n, tail_p, tail_n;
-    real changed_ns;
-    bit started = 0;
+    // Step response of bit b after its own delay:
+    //   s_b(t) = 1 - (1 - a_ring - a_tail) exp(-t/rise) - a_ring exp(-t/ring) - a_tail exp(-t/tail)
+    // Each change of a bit adds its step to the bit's three residues, which then decay on their own.
+    real target_p [10], target_n [10];
+    real rise_p [10], rise_n [10], ring_p [10], ring_n [10], tail_p [10], tail_n [10];
+    real changed_ns [10];
+    bit  started [10];
     event moved;
-    logic [9:0] latched = '0;
 
     function automatic real now_ns();
         return $realtime / 1000.0;
     endfunction
 
-    task automatic move_to(real new_p, real new_n);
-        real age, decay_rise, decay_ring, decay_tail, rise_fraction;
+    task automatic move_bit(int b, logic on, logic [4:0] trim);
+        real new_p, new_n, age, rise_fraction;
 
-        // start settled on the first known code and trim
-        if (!started) begin
-            target_p = new_p;
-            target_n = new_n;
-            rise_p = 0.0; rise_n = 0.0;
-            ring_p = 0.0; ring_n = 0.0;
-            tail_p = 0.0; tail_n = 0.0;
-            changed_ns = now_ns();
-            started = 1;
+        new_p = on ? weight_ua(b, trim) : 0.0;
+        new_n = on ? 0.0 : weight_ua(b, trim);
+
+        // start settled on the first known state
+        if (!started[b]) begin
+            target_p[b] = new_p;
+            target_n[b] = new_n;
+            rise_p[b] = 0.0; rise_n[b] = 0.0;
+            ring_p[b] = 0.0; ring_n[b] = 0.0;
+            tail_p[b] = 0.0; tail_n[b] = 0.0;
+            changed_ns[b] = now_ns();
+            started[b] = 1;
             -> moved;
             return;
         end
-        age = now_ns() - changed_ns;
-        decay_rise = $exp(-age / rise_ns);
-        decay_ring = $exp(-age / ring_ns);
-        decay_tail = $exp(-age / tail_ns);
-        rise_fraction = 1.0 - ring_fraction - tail_fraction;
-        rise_p = rise_p * decay_rise + rise_fraction * (new_p - target_p);
-        rise_n = rise_n * decay_rise + rise_fraction * (new_n - target_n);
-        ring_p = ring_p * decay_ring + ring_fraction * (new_p - target_p);
-        ring_n = ring_n * decay_ring + ring_fraction * (new_n - target_n);
-        tail_p = tail_p * decay_tail + tail_fraction * (new_p - target_p);
-        tail_n = tail_n * decay_tail + tail_fraction * (new_n - target_n);
-        target_p = new_p;
-        target_n = new_n;
-        changed_ns = now_ns();
+        age = now_ns() - changed_ns[b];
+        rise_fraction = 1.0 - ring_fraction[b] - tail_fraction[b];
+        rise_p[b] = rise_p[b] * $exp(-age / rise_ns[b]) + rise_fraction * (new_p - target_p[b]);
+        rise_n[b] = rise_n[b] * $exp(-age / rise_ns[b]) + rise_fraction * (new_n - target_n[b]);
+        ring_p[b] = ring_p[b] * $exp(-age / ring_ns[b]) + ring_fraction[b] * (new_p - target_p[b]);
+        ring_n[b] = ring_n[b] * $exp(-age / ring_ns[b]) + ring_fraction[b] * (new_n - target_n[b]);
+        tail_p[b] = tail_p[b] * $exp(-age / tail_ns[b]) + tail_fraction[b] * (new_p - target_p[b]);
+        tail_n[b] = tail_n[b] * $exp(-age / tail_ns[b]) + tail_fraction[b] * (new_n - target_n[b]);
+        target_p[b] = new_p;
+        target_n[b] = new_n;
+        changed_ns[b] = now_ns();
         -> moved;
     endtask
 
-    // sample D on the rising edge, switch after the delay
-    always @(posedge CLK) begin
-        logic [9:0] sampled;
-        sampled = D;
-        latched <= #(delay_ns * 1000.0) sampled;
-    end
-
     // $isunknown reads 1 on known vectors in this Icarus, so X is found by a reduction instead.
-    function automatic bit known(logic [14:0] bits);
+    function automatic bit known(logic [5:0] bits);
         return ^bits !== 1'bx;
     endfunction
 
-    initial begin
-        #0;
-        if (known({latched, T}))
-            move_to(outp_ua(latched, T), outn_ua(latched, T));
-    end
+    // sample D on the rising edge, switch each bit after its own delay
+    logic [9:0] latched = '0;
 
-    always @(latched or T)
-        if (known({latched, T}))
-            move_to(outp_ua(latched, T), outn_ua(latched, T));
+    for (genvar g = 0; g < 10; g++) begin : slice
+        always @(posedge CLK) begin
+            logic sampled;
+            sampled = D[g];
+            latched[g] <= #(delay_ns[g] * 1000.0) sampled;
+        end
+
+        initial begin
+            #0;
+            if (known({latched[g], T}))
+                move_bit(g, latched[g], T);
+        end
+
+        always @(latched[g] or T)
+            if (known({latched[g], T}))
+                move_bit(g, latched[g], T);
+    end
 
     // output waveform
     // The fast residues need a fine step, the tail a coarse one, and a settled output none,
-    // so the update step grows with the age of the last change to keep long runs quick.
+    // so the update step follows the youngest change of any bit to keep long runs quick.
     // A change cuts the wait short, so the fine steps always start at the change itself.
     always begin
-        real age, wait_ps;
-        if (!started)
+        real age, wait_ps, sum_p, sum_n;
+        bit fine, coarse;
+        if (!(started[0] && started[1] && started[2] && started[3] && started[4]
+                && started[5] && started[6] && started[7] && started[8] && started[9]))
             @(moved);
-        age = now_ns() - changed_ns;
-        OUTP = target_p - rise_p * $exp(-age / rise_ns) - ring_p * $exp(-age / ring_ns) - tail_p * $exp(-age / tail_ns);
-        OUTN = target_n - rise_n * $exp(-age / rise_ns) - ring_n * $exp(-age / ring_ns) - tail_n * $exp(-age / tail_ns);
-        if (age < 6.0 * (rise_ns > ring_ns ? rise_ns : ring_ns))
-            wait_ps = STEP_PS;
-        else if (age < 15.0 * tail_ns)
-            wait_ps = COARSE_STEP_PS;
-        else
-            wait_ps = 0.0;
+        sum_p = 0.0;
+        sum_n = 0.0;
+        fine = 0;
+        coarse = 0;
+        for (int b = 0; b < 10; b++) begin
+            if (!started[b])
+                continue;
+            age = now_ns() - changed_ns[b];
+            sum_p += target_p[b] - rise_p[b] * $exp(-age / rise_ns[b]) - ring_p[b] * $exp(-age / ring_ns[b])
+                - tail_p[b] * $exp(-age / tail_ns[b]);
+            sum_n += target_n[b] - rise_n[b] * $exp(-age / rise_ns[b]) - ring_n[b] * $exp(-age / ring_ns[b])
+                - tail_n[b] * $exp(-age / tail_ns[b]);
+            if (age < 6.0 * (rise_ns[b] > ring_ns[b] ? rise_ns[b] : ring_ns[b]))
+                fine = 1;
+            else if (age < 15.0 * tail_ns[b])
+                coarse = 1;
+        end
+        OUTP = sum_p;
+        OUTN = sum_n;
+        wait_ps = fine ? STEP_PS : coarse ? COARSE_STEP_PS : 0.0;
         if (wait_ps > 0.0) begin
             fork
                 #(wait_ps);

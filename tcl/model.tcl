@@ -8,6 +8,11 @@ namespace eval ::model {
     variable bits 10
     variable units {0 0 0 0 0 1 2 4 8 16}
 
+    # output load of the step deck, as in the macro
+    variable loadOhms 100
+    variable loadFarads 0.5e-12
+    variable wireFarads 60e-15
+
     # step fit, in seconds and in fractions of the step
     variable tailEarly 5e-9
     variable tailLate 9e-9
@@ -231,18 +236,19 @@ proc ::model::trim_step {untrimmed trimmed code} {
     return [expr {($spanK - $span16) / (31.0 * ($code - 16)) * 1e6}]
 }
 
-proc ::model::write_params {path weights step fit} {
+# Write the parameter file: the trim step, then each bit's weight and step response
+proc ::model::write_params {path weights step fits} {
     variable bits
-    if {[llength $weights] != $bits} {
-        error "expected $bits bit weights, got [llength $weights]"
+    if {[llength $weights] != $bits || [llength $fits] != $bits} {
+        error "expected $bits bit weights and fits, got [llength $weights] and [llength $fits]"
     }
     set channel [open $path w]
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        puts $channel [format "bit%d_ua %.6f" $bit [lindex $weights $bit]]
-    }
     puts $channel [format "trim_step_ua %.6f" $step]
-    foreach name {delay_ns rise_ns ring_fraction ring_ns tail_fraction tail_ns} {
-        puts $channel [format "%s %.6g" $name [dict get $fit $name]]
+    foreach weight $weights fit $fits bit [Range $bits] {
+        puts $channel [format "bit%d_ua %.6f" $bit $weight]
+        foreach name {delay_ns rise_ns ring_fraction ring_ns tail_fraction tail_ns} {
+            puts $channel [format "bit%d_%s %.6g" $bit $name [dict get $fit $name]]
+        }
     }
     close $channel
 }
@@ -286,18 +292,44 @@ proc ::model::static_parameters {measure untrimmed {code 16} {trimmed {}}} {
     return [dict create weights [bit_weights $singles] trim_step [trim_step $untrimmed $trimmed $code]]
 }
 
-# Settling from the slice deck, fitted against the settled levels of the static table
-proc ::model::settling_parameters {directory header netlist label vdd untrimmed} {
-    set deck [file join $directory slice.sp]
-    write_slice_deck $deck $header $netlist $label
-    lassign [run_slice $deck $vdd] times values edge
-    return [fit_step $times $values $edge \
-        [expr {[linearity::current $untrimmed 0] * 1e6}] [expr {[linearity::current $untrimmed 512] * 1e6}]]
+# Step response of every bit from the step deck, as a list of fits
+# Each bit's own current, through the output pole of the load, is its share of the output, and
+# gives the bit its delay and rise on the step from code 0 to 1023. The ring and the slow tail come
+# from the whole output, because they belong to the shared nodes (VH, the bit nodes, the gate
+# lines) that a full-scale step disturbs, not to the bit that happens to be small.
+proc ::model::settling_parameters {directory header netlist label vdd weights} {
+    variable loadOhms
+    variable loadFarads
+    variable wireFarads
+    set deck [file join $directory steps.sp]
+    write_step_deck $deck $header $netlist $label
+    lassign [run_steps $deck $vdd] times edges currents
+    set tau [expr {$loadOhms * ($loadFarads + $wireFarads)}]
+    set edge [lindex $edges 0]
+
+    # whole output first
+    set shares [lmap current $currents {output_pole $times $current $tau}]
+    set total [lindex $shares 0]
+    foreach share [lrange $shares 1 end] {
+        set total [lmap sum $total value $share {expr {$sum + $value}}]
+    }
+    set full [tcl::mathop::+ {*}$weights]
+    set whole [fit_step $times $total $edge [expr {-$full}] $full]
+
+    # then each bit's own timing
+    set fits {}
+    foreach share $shares weight $weights bit [Range [llength $weights]] {
+        if {[catch {fit_step $times $share $edge [expr {-$weight}] $weight} fit]} {
+            error "bit $bit: $fit"
+        }
+        lappend fits [dict merge $whole [dict filter $fit key delay_ns rise_ns]]
+    }
+    return $fits
 }
 
 # Extract every model parameter of one die at a corner into directory/model.params
 # It runs its own ngspice sessions: operating points of the static current path at trim code 16,
-# then the slice transient.
+# then the step transient.
 proc ::model::extract {directory header netlist label vdd temp} {
     current_path::write_deck [file join $directory model_static.sp] $header $netlist $label
     current_path::start [file join $directory model_static.sp] [file join $directory model_static.log]
@@ -310,9 +342,9 @@ proc ::model::extract {directory header netlist label vdd temp} {
         error $message
     }
     current_path::stop
-    set fit [settling_parameters $directory $header $netlist $label $vdd $untrimmed]
+    set fits [settling_parameters $directory $header $netlist $label $vdd [dict get $static weights]]
     set params [file join $directory model.params]
-    write_params $params [dict get $static weights] [dict get $static trim_step] $fit
+    write_params $params [dict get $static weights] [dict get $static trim_step] $fits
     return $params
 }
 
@@ -325,31 +357,83 @@ proc ::model::read_ua_table {path} {
     return $table
 }
 
-# Write the deck of one bit slice: clock buffer and the ten latches, drivers and switches on the
-# whole current path, with bit 9 stepping and the output loads
-proc ::model::write_slice_deck {deck header netlist label} {
+# Copy the drivers and switch pairs of pecarry_steer, with the outputs of bit b's pair on OUTPb and
+# OUTNb, each joined to its output through a 0 V source that senses the bit's own current
+proc ::model::SensedSteer {} {
+    variable root
+    variable bits
+    set channel [open [file join $root spice pecarry_dac.spice] r]
+    set text [read $channel]
+    close $channel
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+pecarry_steer\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 2
+            break
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {$inside != 2} {
+        error "no whole pecarry_steer in spice/pecarry_dac.spice"
+    }
+    set lines {}
+    set sensed {}
+    foreach line $body {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string match -nocase {x*} [lindex $fields 0]] && [lsearch -exact $fields pecarry_switch] == 7
+                && [regexp {^X([0-9]+)$} [lindex $fields 1] -> bit]} {
+            set line [join [lreplace $fields 4 5 OUTP$bit OUTN$bit] " "]
+            lappend lines "vsp$bit OUTP$bit OUTP 0" "vsn$bit OUTN$bit OUTN 0"
+            lappend sensed $bit
+        }
+        lappend lines [regsub -all {\mVSS\M} $line 0]
+    }
+    if {[lsort -integer $sensed] ne [lsort -integer [Range $bits]]} {
+        error "pecarry_steer holds switch pairs of bits [lsort -integer $sensed], not 0 to [expr {$bits - 1}]"
+    }
+    return [join $lines \n]
+}
+
+proc ::model::Range {count} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values $index
+    }
+    return $values
+}
+
+# Write the step deck: the whole current path with the clock buffer, the ten latches, drivers and
+# switch pairs and the output loads, stepping from code 0 to 1023 at 2 ns and back at 12 ns
+proc ::model::write_step_deck {deck header netlist label} {
+    variable bits
+    variable loadOhms
+    variable loadFarads
+    variable wireFarads
     set blocks [concat $current_path::blocks {pecarry_latch pecarry_clkbuf}]
 
     set out [open $deck w]
-    puts $out "* Pecarry bit-9 slice"
+    puts $out "* Pecarry bit steps"
     current_path::write_includes $out $header $netlist $blocks $label
     current_path::write_core $out
-    set bits {0 1 2 3 4 5 6 7 8 9}
-    set d [lmap bit $bits {string cat D $bit}]
-    set q [lmap bit $bits {string cat Q $bit}]
-    set qb [lmap bit $bits {string cat QB $bit}]
-    set x [lmap bit $bits {string cat X $bit}]
-    puts $out "xsteer VDD 0 VH $q $qb $x OUTP OUTN pecarry_steer"
+    puts $out [SensedSteer]
+    set d [lmap bit [Range $bits] {string cat D $bit}]
+    set q [lmap bit [Range $bits] {string cat Q $bit}]
+    set qb [lmap bit [Range $bits] {string cat QB $bit}]
     puts $out "xretime VDD 0 CLK $d $q $qb pecarry_retime"
-    foreach bit [lrange $bits 0 8] {
-        puts $out "rd$bit D$bit 0 100"
-    }
 
-    # start every latch at code 0
-    foreach bit $bits {
+    # data through 100 ohm, every latch starting at code 0
+    foreach bit [Range $bits] {
+        puts $out "rd$bit DS D$bit 100"
         puts $out ".ic v(xretime.xlat$bit.slave)=0 v(xretime.xlat$bit.slaveb)={vdd} v(Q$bit)=0 v(QB$bit)={vdd}"
     }
-    puts $out [string map [list @WAVE@ [file join [file dirname [file normalize $deck]] slice.txt]] {
+
+    set currents [join [lmap bit [Range $bits] {string cat "i(vsp$bit) i(vsn$bit)"}] " "]
+    puts $out [string map [list @WAVE@ [file join [file dirname [file normalize $deck]] steps.txt] \
+        @CURRENTS@ $currents @R@ $loadOhms @C@ $loadFarads @W@ $wireFarads] {
 * Trim code 16
 rt0 T0 0 100
 rt1 T1 0 100
@@ -357,51 +441,76 @@ rt2 T2 0 100
 rt3 T3 0 100
 rt4 T4 VDD 100
 
-* Clock rising at 2 ns, D9 high from the start
+* Clock rising at 2 ns and 12 ns, data high until the falling edge at 7 ns
 vclk CLKS 0 pulse(0 {vdd} 1.9n 0.2n 0.2n 4.8n 10n)
 rclk CLKS CLK 100
-vd DS 0 dc {vdd}
-rd9 DS D9 100
+vd DS 0 pwl(0 {vdd} 6.9n {vdd} 7.1n 0)
 
 * Output loads
-rp OUTP 0 100
-cp OUTP 0 0.5p
-rn OUTN 0 100
-cn OUTN 0 0.5p
-cwop OUTP 0 60f
-cwon OUTN 0 60f
+rp OUTP 0 @R@
+cp OUTP 0 @C@
+rn OUTN 0 @R@
+cn OUTN 0 @C@
+cwop OUTP 0 @W@
+cwon OUTN 0 @W@
 
 .options reltol=1e-4
 
 .control
 set num_threads=1
-save v(OUTP) v(OUTN) v(CLK)
-tran 20p 12n 0 20p
-let output_ua = (v(OUTP) - v(OUTN)) / 200 * 1e6
-wrdata @WAVE@ output_ua v(CLK)
-echo slice done
+echo compatibility $ngbehavior
+save v(CLK) @CURRENTS@
+tran 20p 22n 0 20p
+wrdata @WAVE@ v(CLK) @CURRENTS@
+echo steps done
 .endc
 .end}]
     close $out
 }
 
-# Run the slice and return its waveform: times, output in uA, and the clock edge
-proc ::model::run_slice {deck vdd} {
+# Run the step deck; return the times, the clock edges and each bit's differential current in uA
+proc ::model::run_steps {deck vdd} {
+    variable bits
     set directory [file dirname $deck]
-    set wave [file join $directory slice.txt]
+    set wave [file join $directory steps.txt]
+    set logPath [file join $directory steps.log]
     file delete $wave
-    if {[catch {exec ngspice -b $deck > [file join $directory slice.log] 2>@1} message]
-            && ![file exists $wave]} {
-        error "slice run failed: $message"
-    }
-    set channel [open [file join $directory slice.log] r]
+    catch {exec ngspice -b $deck > $logPath 2>@1}
+    set channel [open $logPath r]
     set log [read $channel]
     close $channel
-    if {![string match "*slice done*" $log] || [regexp -line {^Error|^ERROR|Timestep too small} $log]} {
-        error "slice run failed, see [file join $directory slice.log]"
+    if {![regexp -line {^compatibility hsa$} $log]} {
+        error "step run without compatibility mode hsa, see $logPath"
     }
-    lassign [read_wave $wave 1] times values
-    lassign [read_wave $wave 3] clockTimes clock
-    set edge [first_crossing $clockTimes [lmap value $clock {expr {$value / $vdd}}] 1e-9 0.5]
-    return [list $times $values $edge]
+    if {![string match "*steps done*" $log] || [regexp -line {^Error|^ERROR|Timestep too small} $log]} {
+        error "step run failed, see $logPath"
+    }
+
+    # wrdata writes a time column before every vector
+    lassign [read_wave $wave 1] times clock
+    set edges [list [first_crossing $times [lmap value $clock {expr {$value / $vdd}}] 1e-9 0.5]]
+    lappend edges [first_crossing $times [lmap value $clock {expr {$value / $vdd}}] [expr {[lindex $edges 0] + 5e-9}] 0.5]
+    set currents {}
+    foreach bit [Range $bits] {
+        lassign [read_wave $wave [expr {4 * $bit + 3}]] -> positive
+        lassign [read_wave $wave [expr {4 * $bit + 5}]] -> negative
+        lappend currents [lmap p $positive n $negative {expr {($p - $n) * 1e6}}]
+    }
+    return [list $times $edges $currents]
 }
+
+# Filter a record through the output pole, exactly for a record linear between its points
+proc ::model::output_pole {times values tau} {
+    set filtered [list [lindex $values 0]]
+    set output [lindex $values 0]
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set step [expr {[lindex $times $index] - [lindex $times $index-1]}]
+        set from [lindex $values $index-1]
+        set to [lindex $values $index]
+        set decay [expr {exp(-$step / $tau)}]
+        set output [expr {$to - ($to - $from) * $tau / $step * (1.0 - $decay) + ($output - $from) * $decay}]
+        lappend filtered $output
+    }
+    return $filtered
+}
+

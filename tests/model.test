@@ -169,8 +169,8 @@ proc ideal_params {path} {
     for {set bit 0} {$bit < 10} {incr bit} {
         lappend weights [expr {double(1 << $bit)}]
     }
-    model::write_params $path $weights 0.25 [dict create delay_ns 0.5 rise_ns 0.1 \
-        ring_fraction 0.0 ring_ns 0.1 tail_fraction 0.0 tail_ns 1.0]
+    set fit [dict create delay_ns 0.5 rise_ns 0.1 ring_fraction 0.0 ring_ns 0.1 tail_fraction 0.0 tail_ns 1.0]
+    model::write_params $path $weights 0.25 [lrepeat 10 $fit]
 }
 
 test run-1 {the model at trim code 20 adds 1 uA to every A2 unit and none to A1} -body {
@@ -197,7 +197,7 @@ test run-3 {a parameter file with a missing entry stops the model} -body {
     set directory [makeDirectory model_run]
     set params [write_file short.params "bit0_ua 1.0\ntrim_step_ua 0.25\n"]
     model::run $params 16 $directory
-} -returnCodes error -match glob -result {*expected 17*}
+} -returnCodes error -match glob -result {*expected 71*}
 
 test run-4 {comment lines in the parameter file are skipped and a duplicate counts} -body {
     set directory [makeDirectory model_run]
@@ -208,12 +208,68 @@ test run-4 {comment lines in the parameter file are skipped and a duplicate coun
     close $channel
     model::run [write_file commented.params "# generated\n$text"] 16 $directory
     model::run [write_file doubled.params "$text[lindex [split $text \n] 0]\n"] 16 $directory
-} -returnCodes error -match glob -result {*holds 18 parameters*}
+} -returnCodes error -match glob -result {*holds 72 parameters*}
+
+test run-6 {an unknown field of a bit stops the model} -body {
+    set directory [makeDirectory model_run]
+    set params [file join $directory model.params]
+    ideal_params $params
+    set channel [open $params r]
+    set text [read $channel]
+    close $channel
+    model::run [write_file unknown.params [string map {bit3_ring_ns bit3_ringing_ns} $text]] 16 $directory
+} -returnCodes error -match glob -result {*unknown parameter bit3_ringing_ns*}
+
+test params-1 {the parameter file holds the trim step and seven entries a bit} -body {
+    set directory [makeDirectory model_run]
+    set params [file join $directory model.params]
+    ideal_params $params
+    set channel [open $params r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines end]
+} -result {71 {trim_step_ua 0.250000} {bit0_ua 1.000000} {bit9_tail_ns 1}}
+
+test params-2 {weights and fits of unequal counts fail} -body {
+    model::write_params [file join [makeDirectory model_run] model.params] {1 2 4} 0.25 [lrepeat 10 {}]
+} -returnCodes error -match glob -result {expected 10 bit weights and fits*}
 
 test run-5 {a trim code outside 0 to 31 stops the model} -body {
     set directory [makeDirectory model_run]
     model::run [file join $directory model.params] 40 $directory
 } -returnCodes error -match glob -result {*outside 0..31*}
 
+
+# Output pole
+test pole-1 {a step through the pole reaches 1 - 1/e after one time constant} -body {
+    set times {0.0}
+    set values {0.0}
+    for {set index 0} {$index <= 400} {incr index} {
+        lappend times [expr {1e-15 + $index * 1e-12}]
+        lappend values 1.0
+    }
+    set filtered [model::output_pole $times $values 56e-12]
+    list [format %.3f [lindex $filtered 57]] [format %.3f [lindex $filtered 401]]
+} -result {0.632 0.999}
+
+test pole-2 {a ramp lags by exactly one time constant} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        lappend times [expr {$index * 5e-12}]
+        lappend values [expr {$index * 5e-12 / 1e-9}]
+    }
+    set filtered [model::output_pole $times $values 50e-12]
+    format %.4f [expr {[lindex $values end] - [lindex $filtered end]}]
+} -result 0.0500
+
+# Sensed drivers and switches of the step deck
+test steer-1 {every switch pair is sensed on its own outputs} -body {
+    set lines [split [model::SensedSteer] \n]
+    list [llength [lsearch -all -regexp $lines {^vsp[0-9] OUTP[0-9] OUTP 0$}]] \
+        [llength [lsearch -all -regexp $lines {pecarry_switch}]] \
+        [llength [lsearch -all -regexp $lines {\mVSS\M}]] \
+        [regexp -line {^xsw9 X9 GP9 GN9 OUTP9 OUTN9 0 pecarry_switch w=\S+$} [join $lines \n]]
+} -result {10 10 0 1}
 
 cleanupTests
