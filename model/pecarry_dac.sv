@@ -88,6 +88,21 @@ module pecarry_dac #(
         return bit_ua[b] + (real'(trim) - 16.0) * trim_step_ua * a2_units(b);
     endfunction
 
+    // settled outputs of a code
+    function automatic real outp_ua(logic [9:0] code, logic [4:0] trim);
+        real sum = 0.0;
+        for (int b = 0; b < 10; b++)
+            if (code[b]) sum += weight_ua(b, trim);
+        return sum;
+    endfunction
+
+    function automatic real outn_ua(logic [9:0] code, logic [4:0] trim);
+        real sum = 0.0;
+        for (int b = 0; b < 10; b++)
+            if (!code[b]) sum += weight_ua(b, trim);
+        return sum;
+    endfunction
+
     // Step response of bit b after its own delay:
     //   s_b(t) = 1 - (1 - a_ring - a_tail) exp(-t/rise) - a_ring exp(-t/ring) - a_tail exp(-t/tail)
     // Each change of a bit adds its step to the bit's three residues, which then decay on their own.
