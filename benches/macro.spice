@@ -1,12 +1,16 @@
 * Pecarry macro in its bench
 
 * Place the macro at trim code 16
-xdac VDD 0 IREF CLK DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 TIN0 TIN1 TIN2 TIN3 TIN4 OUTP OUTN pecarry_dac
-rt0 TIN0 0 100
-rt1 TIN1 0 100
-rt2 TIN2 0 100
-rt3 TIN3 0 100
+xdac VDD VSS IREF CLK DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 TIN0 TIN1 TIN2 TIN3 TIN4 OUTP OUTN pecarry_dac
+rt0 TIN0 VSS 100
+rt1 TIN1 VSS 100
+rt2 TIN2 VSS 100
+rt3 TIN3 VSS 100
 rt4 TIN4 VDD 100
+
+* Tie the macro's ground to the load ground
+* The ripple bench sets the amplitude of this source to move the macro's ground alone.
+vss VSS 0 dc 0 sin(0 0 10meg 100n)
 
 * Load the outputs
 rp OUTP 0 100
