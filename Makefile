@@ -79,8 +79,15 @@ $(CROSSING_LOGS)/%.log:
 	mv $@.part $@
 
 # LSB core layout, drawn by its Magic script into build/layout
+# Magic's own messages go to build/pecarry_lsb_layout.log, and make prints the script's result line.
+LAYOUT_LOG := build/pecarry_lsb_layout.log
+
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pecarry_lsb.tcl
+	@mkdir -p build
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pecarry_lsb.tcl > $(LAYOUT_LOG) 2>&1 \
+		|| { echo "layout: Magic failed, see $(LAYOUT_LOG)"; exit 1; }
+	@grep -q '^pecarry_lsb: wrote ' $(LAYOUT_LOG) || { echo "layout: no GDS written, see $(LAYOUT_LOG)"; exit 1; }
+	@echo "layout: $$(grep '^pecarry_lsb: DRC errors' $(LAYOUT_LOG) | sed 's/^pecarry_lsb: //'), $$(grep '^pecarry_lsb: wrote' $(LAYOUT_LOG) | sed 's/^pecarry_lsb: //') (Magic's log in $(LAYOUT_LOG))"
 
 # datasheet plots in doc/, from one linearity and one settling run at tt
 # signoff sim takes no single mismatch sample, so linearity runs two and the plots take sample 1.
