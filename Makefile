@@ -7,6 +7,9 @@ CONFIG      := signoff/pecarry.toml
 CORE_CONFIG := signoff/pecarry_lsb.toml
 LOGS        := build/main
 
+# source of the generated pages, as git names it
+SOURCE_COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+
 .PHONY: all function trim test check clean layout
 
 all: function trim
@@ -50,7 +53,7 @@ CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSS
 crossings:
 	rm -rf $(CROSSING_LOGS)
 	$(MAKE) -j $(CROSSING_JOBS) crossing-runs
-	tclsh tcl/crossings.tcl $(CROSSING_PAGE) $(CROSSING_RUNS)
+	tclsh tcl/crossings.tcl --commit $(SOURCE_COMMIT) $(CROSSING_PAGE) $(CROSSING_RUNS)
 
 crossing-runs: $(CROSSING_RUNS)
 
@@ -66,7 +69,7 @@ TRIM_SEED_RUN  := $(SIGNOFF) sim $(TRIM_SEEDS) trim_procedure --corner tt --samp
 # when a log is missing or unreadable.
 trim-seeds: layout
 	-$(TRIM_SEED_RUN) | tee $(TRIM_SEED_RUNS).log
-	tclsh tcl/trim_seeds.tcl $(TRIM_SEED_PAGE) $(TRIM_SEED_RUNS) "$(TRIM_SEED_RUN)"
+	tclsh tcl/trim_seeds.tcl --commit $(SOURCE_COMMIT) $(TRIM_SEED_PAGE) $(TRIM_SEED_RUNS) "$(TRIM_SEED_RUN)"
 
 # Run one bench at one corner, keeping the command and exit status around its output
 # A failed run must not stop the others, because the page lists failures beside the figures.

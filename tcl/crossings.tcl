@@ -154,7 +154,8 @@ proc ::crossings::corner_tables {runs} {
 }
 
 # Write the whole page
-proc ::crossings::page {runs} {
+# commit is the source the runs were made on, as git describe names it, or empty when unknown
+proc ::crossings::page {runs {commit ""}} {
     set corners {}
     set configs {}
     set nominal {}
@@ -185,8 +186,11 @@ proc ::crossings::page {runs} {
     lappend lines "`make crossings` generated this page from what `signoff sim` printed, and it is not\
         edited by hand. Run the target again after a change to the circuits."
     lappend lines ""
-    set text "The crossings are corners that CI does not run. Each table below holds one corner, and\
-        each line names its bench in the Run column. Every figure was made by $command."
+    set text "The crossings are corners outside the three locked ones (tt, ss_cold and ff_hot). CI also\
+        runs ss_cold_low, the project's own fourth corner, and the others run only here. In a corner's\
+        name, 1v62 is the 1.62 V supply, and a closing _low or _high is the corner of the resistors and\
+        capacitors (both low or both high). Each table below holds one corner, and each line names its\
+        bench in the Run column. Every figure was made by $command[CommitText $commit]."
     if {[llength $nominal]} {
         append text " Runs of [join [lsort -unique $nominal] " and "] used `--samples 0`, that is the\
             nominal die without mismatch."
@@ -204,8 +208,19 @@ proc ::crossings::page {runs} {
     return "[join $lines \n]\n"
 }
 
+# Name the source of the runs
+proc ::crossings::CommitText {commit} {
+    if {$commit eq ""} {
+        return ""
+    }
+    if {[regsub {[-+]dirty$} $commit "" clean]} {
+        return " on commit $clean with uncommitted changes"
+    }
+    return " on commit $commit"
+}
+
 # Read every log, then write the page in one step
-proc ::crossings::main {output paths} {
+proc ::crossings::main {output paths {commit ""}} {
     if {[llength $paths] == 0} {
         error "no logs were given"
     }
@@ -219,7 +234,7 @@ proc ::crossings::main {output paths} {
     }
     set partial $output.part
     set channel [open $partial w]
-    puts -nonewline $channel [page $runs]
+    puts -nonewline $channel [page $runs $commit]
     close $channel
     file rename -force $partial $output
     puts "wrote $output"
@@ -227,11 +242,16 @@ proc ::crossings::main {output paths} {
 
 # Run from the command line
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set commit ""
+    if {[lindex $argv 0] eq "--commit"} {
+        set commit [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh tcl/crossings.tcl OUTPUT LOG..."
+        puts stderr "usage: tclsh tcl/crossings.tcl \[--commit ID\] OUTPUT LOG..."
         exit 2
     }
-    if {[catch {crossings::main [lindex $argv 0] [lrange $argv 1 end]} message]} {
+    if {[catch {crossings::main [lindex $argv 0] [lrange $argv 1 end] $commit} message]} {
         puts stderr "crossings: $message"
         exit 1
     }

@@ -214,7 +214,8 @@ proc ::trim_seeds::PassText {die} {
 }
 
 # Build the page
-proc ::trim_seeds::page {dice command} {
+# commit is the source the runs were made on, as git describe names it, or empty when unknown
+proc ::trim_seeds::page {dice command {commit ""}} {
     variable bins
     variable marks
     set total [llength $dice]
@@ -230,7 +231,7 @@ proc ::trim_seeds::page {dice command} {
     lappend lines ""
     lappend lines "# Production trim over $total seeds"
     lappend lines ""
-    lappend lines "The production trim procedure (tcl/trim_procedure.tcl) ran on $total mismatch seeds of the static current path at the [join $corners {, }] corner. Each die was trimmed at $conditions in a separate ngspice run. The LSB core is simulated from its extracted layout, because the configuration gives its layout, and every other block from its schematic. The seeds are [lindex $seeds 0] to [lindex $seeds end], one for each signoff sample, and the runs were made with this command:"
+    lappend lines "The production trim procedure (tcl/trim_procedure.tcl) ran on $total mismatch seeds of the static current path at the [join $corners {, }] corner. Each die was trimmed at $conditions in a separate ngspice run. The LSB core is simulated from its extracted layout, because the configuration gives its layout, and every other block from its schematic. The seeds are [lindex $seeds 0] to [lindex $seeds end], one for each signoff sample, and the runs were made[CommitText $commit] with this command:"
     lappend lines ""
     lappend lines "    $command"
     lappend lines ""
@@ -321,11 +322,22 @@ proc ::trim_seeds::PassSentence {dice} {
     return "Of the [Dice [llength $passing]] that passed, [Dice $none] kept code 16, [Dice $one] needed one trim pass and [Dice $two] needed two. Their trim codes run from [lindex $codes 0] to [lindex $codes end]."
 }
 
+# Name the source of the runs
+proc ::trim_seeds::CommitText {commit} {
+    if {$commit eq ""} {
+        return ""
+    }
+    if {[regsub {[-+]dirty$} $commit "" clean]} {
+        return " on commit $clean with uncommitted changes"
+    }
+    return " on commit $commit"
+}
+
 # Write the page only once every log has been read
-proc ::trim_seeds::write {pagePath folder command count} {
+proc ::trim_seeds::write {pagePath folder command count {commit ""}} {
     set dice [collect $folder $count]
     puts "trim_seeds: read [llength $dice] logs from $folder"
-    set text [page $dice $command]
+    set text [page $dice $command $commit]
     set channel [open $pagePath.part w]
     puts -nonewline $channel $text
     close $channel
@@ -338,11 +350,16 @@ proc ::trim_seeds::write {pagePath folder command count} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set commit ""
+    if {[lindex $::argv 0] eq "--commit"} {
+        set commit [lindex $::argv 1]
+        set ::argv [lrange $::argv 2 end]
+    }
     if {[llength $::argv] != 3} {
-        puts stderr "usage: tclsh tcl/trim_seeds.tcl PAGE RUN_FOLDER COMMAND"
+        puts stderr "usage: tclsh tcl/trim_seeds.tcl \[--commit ID\] PAGE RUN_FOLDER COMMAND"
         exit 2
     }
-    if {[catch {trim_seeds::write {*}$::argv 200} message]} {
+    if {[catch {trim_seeds::write {*}$::argv 200 $commit} message]} {
         puts stderr "trim_seeds: $message"
         exit 1
     }

@@ -114,6 +114,30 @@ test page-2 {the script writes the page from logs} -setup {
     file delete $output
 } -result {1 1}
 
+test page-3 {the page names the commit of its runs and says what the corner names mean} -body {
+    set runs [list [case_run ota_stb.ss_cold_low]]
+    set clean [crossings::page $runs 5f7ed69]
+    set dirty [crossings::page $runs 5f7ed69-dirty]
+    list [string match "*made by `signoff sim * on commit 5f7ed69.*" $clean] \
+        [string match "*on commit 5f7ed69 with uncommitted changes.*" $dirty] \
+        [string match "*on commit*" [crossings::page $runs]] \
+        [string match "*CI also runs ss_cold_low*_low or _high is the corner of the resistors*" $clean]
+} -result {1 1 0 1}
+
+test page-4 {the script takes the commit before its output} -setup {
+    set output [file join [temporaryDirectory] crossings.md]
+    file delete $output
+} -body {
+    exec tclsh [file join $testDirectory .. tcl crossings.tcl] --commit abc1234 $output \
+        [case_log ota_stb.ss_cold_low]
+    set channel [open $output]
+    set text [read $channel]
+    close $channel
+    string match "*on commit abc1234.*" $text
+} -cleanup {
+    file delete $output
+} -result 1
+
 # Missing and garbled output
 test garbled-1 {a missing log is an error} -body {
     crossings::read_run [file join $logDirectory settling.nowhere.log]

@@ -233,4 +233,10 @@ test page-9 {dice trimmed under other conditions fail} -body {
     trim_seeds::page $mixed $command
 } -returnCodes error -match glob -result {dice were trimmed under different conditions*}
 
+test commit-1 {the page names the commit of its runs, and a dirty tree as such} -body {
+    list [string match "*runs were made on commit 5f7ed69 with this command*" [trim_seeds::page $goodDice $command 5f7ed69]] \
+        [string match "*made on commit 5f7ed69 with uncommitted changes with this command*" [trim_seeds::page $goodDice $command 5f7ed69-dirty]] \
+        [string match "*on commit*" [trim_seeds::page $goodDice $command]]
+} -result {1 1 0}
+
 cleanupTests
