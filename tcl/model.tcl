@@ -303,9 +303,8 @@ proc ::model::settling_parameters {directory header netlist label vdd weights} {
     variable wireFarads
     set deck [file join $directory steps.sp]
     write_step_deck $deck $header $netlist $label
-    lassign [run_steps $deck $vdd] times edges currents
+    lassign [run_steps $deck $vdd] times edge currents
     set tau [expr {$loadOhms * ($loadFarads + $wireFarads)}]
-    set edge [lindex $edges 0]
 
     # whole output first
     set shares [lmap current $currents {output_pole $times $current $tau}]
@@ -407,7 +406,7 @@ proc ::model::Range {count} {
 }
 
 # Write the step deck: the whole current path with the clock buffer, the ten latches, drivers and
-# switch pairs and the output loads, stepping from code 0 to 1023 at 2 ns and back at 12 ns
+# switch pairs and the output loads, stepping from code 0 to 1023 at 2 ns
 proc ::model::write_step_deck {deck header netlist label} {
     variable bits
     variable loadOhms
@@ -441,10 +440,10 @@ rt2 T2 0 100
 rt3 T3 0 100
 rt4 T4 VDD 100
 
-* Clock rising at 2 ns and 12 ns, data high until the falling edge at 7 ns
+* Clock rising at 2 ns, data high from the start
 vclk CLKS 0 pulse(0 {vdd} 1.9n 0.2n 0.2n 4.8n 10n)
 rclk CLKS CLK 100
-vd DS 0 pwl(0 {vdd} 6.9n {vdd} 7.1n 0)
+vd DS 0 dc {vdd}
 
 * Output loads
 rp OUTP 0 @R@
@@ -460,7 +459,7 @@ cwon OUTN 0 @W@
 set num_threads=1
 echo compatibility $ngbehavior
 save v(CLK) @CURRENTS@
-tran 20p 22n 0 20p
+tran 20p 12n 0 20p
 wrdata @WAVE@ v(CLK) @CURRENTS@
 echo steps done
 .endc
@@ -468,7 +467,7 @@ echo steps done
     close $out
 }
 
-# Run the step deck; return the times, the clock edges and each bit's differential current in uA
+# Run the step deck; return the times, the clock edge and each bit's differential current in uA
 proc ::model::run_steps {deck vdd} {
     variable bits
     set directory [file dirname $deck]
@@ -488,15 +487,14 @@ proc ::model::run_steps {deck vdd} {
 
     # wrdata writes a time column before every vector
     lassign [read_wave $wave 1] times clock
-    set edges [list [first_crossing $times [lmap value $clock {expr {$value / $vdd}}] 1e-9 0.5]]
-    lappend edges [first_crossing $times [lmap value $clock {expr {$value / $vdd}}] [expr {[lindex $edges 0] + 5e-9}] 0.5]
+    set edge [first_crossing $times [lmap value $clock {expr {$value / $vdd}}] 1e-9 0.5]
     set currents {}
     foreach bit [Range $bits] {
         lassign [read_wave $wave [expr {4 * $bit + 3}]] -> positive
         lassign [read_wave $wave [expr {4 * $bit + 5}]] -> negative
         lappend currents [lmap p $positive n $negative {expr {($p - $n) * 1e6}}]
     }
-    return [list $times $edges $currents]
+    return [list $times $edge $currents]
 }
 
 # Filter a record through the output pole, exactly for a record linear between its points
