@@ -81,3 +81,15 @@ At ss_cold the bit-9 slice overshoots by about 20 uA at 1.3 ns after the edge an
 ## Function and power runs held to 20 ps steps
 
 In CI the function runs (about 550 s each) and the power run (694 s) lay end to end on the critical path, and .ci/run took 29 minutes against a target of 30 (it then failed at its last step, because `make check` printed the empty pending list with a grep that found no line). Both decks gave tran a print step of 20 ps and no maximum step, and ngspice then takes the print step as its largest internal step, so a 645 ns record needed at least 32,000 points between edges where nothing moves. Both decks now allow steps up to 100 ps and leave the edges to the truncation-error control. In scratch copies of the decks, power at tt gave 2.8565 mW in 220 s (2.8566 mW in 694 s before), and function gave the same worst error and code-0 spread at tt and ss_cold_low to the printed digits, and at ff_hot 0.12748 and 0.04297 LSB against 0.12762 and 0.04347 LSB, in 196 to 209 s a corner. The CI run of commit 13b9a90 then took 997 s in all.
+
+## Per-bit tails of the model read the full-scale step as the small bits' own
+
+The first per-bit model fitted each bit's whole step response (delay, rise, ring and tail) to that bit's own switch current in the step from code 0 to 1023. Bit 0 came out with a tail of 10 % over 4.9 ns and bits 1 to 3 with tails of 1 to 4 %. Those tails are the recovery of VH, the bit nodes and the gate lines after the full-scale step, which a small bit does not cause by itself. The model's ramps read each code 9.9 ns after its edge, so the tails raised inl_trimmed at tt from 0.185 to 0.211 LSB and model_error_lsb from 0.0002 to 0.015 LSB (`signoff sim signoff/pecarry.toml linearity --corner tt --samples 2`). Each bit now takes its delay and rise from its own current, and every bit shares the ring and tail fitted to the whole output, which brought both figures back to 0.185 and 0.0002 LSB in the same run.
+
+## Icarus read no per-bit parameter names
+
+The model first split names such as bit3_rise_ns with `$sscanf(name, "bit%d_%s", ...)`, which Icarus 13 never matched, so every per-bit entry was reported as unknown. The model now takes the bit from the fourth character and the field from the sixth on.
+
+## Ground ripple with the supply riding on VSS hid the ground path
+
+The first VSS case of the ripple bench moved the macro's ground with the supply source sitting on it, so VDD moved with VSS and only the ground between the macro and its loads rippled. It gave 0.051 LSB at tt, a quarter of the VDD case. With VDD held to the load ground and the sine on VSS alone, as on a die whose ground bounces under a stiff supply, the error is 0.224 LSB at tt and 0.352 LSB at ss_cold_low (`signoff sim signoff/pecarry.toml ripple`), and the row holds that case.
