@@ -34,8 +34,8 @@ proc ::tone::codes {samples cycles {warmup 0}} {
 }
 
 # PWL points of one data bit
-# The bit starts at code 0, which the latches hold at time 0, and takes code j at the falling
-# clock edge j + 1, so rising edge j + 1 latches it.
+# The bit starts at code 0, as the latches do, and takes played code j on the falling clock edge
+# at (j + 1) periods, so rising edge j + 1 (the first one at 5 ns being edge 0) latches it.
 proc ::tone::bit_points {codes bit} {
     variable period
     variable edge
@@ -106,7 +106,6 @@ proc ::tone::write_deck {deck header netlist label codes wave} {
     current_path::write_includes $out $header $netlist $blocks $label
     puts $out ".include [file join $root benches macro.spice]"
 
-    # supply and reference
     puts $out {
 * Supply and reference
 vdd VDD 0 {vdd}
@@ -114,13 +113,11 @@ iref VDD IREF 10u
 rref IREF 0 20meg
 cref IREF 0 0.5p}
 
-    # clock
     puts $out "\n* Clock"
     puts $out "vclk CLKS 0 pulse(0 {vdd} [Time $clockDelay] [Time $edge] [Time $edge]\
         [Time [expr {$period / 2 - $edge}]] [Time $period])"
     puts $out "rclk CLKS CLK 100"
 
-    # data bits
     puts $out "\n* Codes, changing on the falling edges"
     for {set bit 0} {$bit < $bits} {incr bit} {
         set pairs [lmap {time level} [bit_points $codes $bit] {string cat $time " " $level}]
@@ -132,8 +129,7 @@ cref IREF 0 0.5p}
         puts $out "rd$bit DS$bit DIN$bit 100"
     }
 
-    # latches at code 0
-    # Left free, the operating point can start the latches at code 1023.
+    # Start the latches at code 0, because the operating point left free can put them at 1023
     puts $out "\n* Start every latch at code 0"
     for {set bit 0} {$bit < $bits} {incr bit} {
         puts $out ".ic v(xdac.xretime.xlat$bit.slave)=0 v(xdac.xretime.xlat$bit.slaveb)={vdd} v(xdac.Q$bit)=0 v(xdac.QB$bit)={vdd}"
@@ -144,10 +140,15 @@ cref IREF 0 0.5p}
 
 .control
 set num_threads=1
+
+* Report the compatibility mode, because a rerun without signoff's start-up file draws another die
 echo compatibility $ngbehavior
+
 save v(OUTP) v(OUTN) v(CLK)
 tran 20p @STOP@ 0 100p
 rusage time
+
+* Write the output current and the clock pin
 let output_ua = (v(OUTP) - v(OUTN)) / 200 * 1e6
 set wr_singlescale
 wrdata @WAVE@ output_ua v(CLK)
