@@ -19,12 +19,12 @@ all: function trim
 # whole DAC at 100 MS/s, typical corner
 function: layout
 	@mkdir -p $(LOGS)
-	$(SIGNOFF) sim $(CONFIG) function --corner tt | tee $(LOGS)/function.log
+	$(SIGNOFF) sim $(CONFIG) function --corner tt --out $(LOGS)/function | tee $(LOGS)/function.log
 
 # trim of the nominal die at 25 C and 1.8 V
 trim: layout
 	@mkdir -p $(LOGS)
-	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 0 | tee $(LOGS)/trim.log
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 0 --out $(LOGS)/trim | tee $(LOGS)/trim.log
 
 test:
 	tclsh tests/all.tcl
