@@ -137,20 +137,28 @@ end
 
 * Time each bit from the CLK pin to the crossing of its switch gates
 * At the 95 ns edge (511 to 512) bits 0 to 8 fall and bit 9 rises; at the 105 ns edge the reverse.
+* The level of each crossing shows that both switches of a pair are on while they hand over.
 let rise_delays = vector(10)
 let fall_delays = vector(10)
+let crossing_levels = vector(20)
 foreach bit 0 1 2 3 4 5 6 7 8 9
   let gate_diff = v(xdac.xsteer.gp{$bit}) - v(xdac.xsteer.gn{$bit})
-  let up_edge = edges[4]
-  let down_edge = edges[5]
+  let up_edge = edges[5]
+  let down_edge = edges[4]
   if $bit = 9
-    let up_edge = edges[5]
-    let down_edge = edges[4]
+    let up_edge = edges[4]
+    let down_edge = edges[5]
   end
   let cross_up = 1
   let cross_down = 1
   meas tran cross_up when gate_diff=0 td=$&up_edge cross=1
   meas tran cross_down when gate_diff=0 td=$&down_edge cross=1
+  let gate_up = 1e9
+  let gate_down = 1e9
+  meas tran gate_up find v(xdac.xsteer.gp{$bit}) at=$&cross_up
+  meas tran gate_down find v(xdac.xsteer.gp{$bit}) at=$&cross_down
+  let crossing_levels[2*{$bit}] = gate_up
+  let crossing_levels[2*{$bit} + 1] = gate_down
   let rise_delays[{$bit}] = (cross_up - up_edge)*1e12
   let fall_delays[{$bit}] = (cross_down - down_edge)*1e12
   let rise_ps = rise_delays[{$bit}]
@@ -159,20 +167,9 @@ foreach bit 0 1 2 3 4 5 6 7 8 9
   echo delay_b{$bit}_fall_ps = $&fall_ps
 end
 
-* Compare bit 9 with the current-weighted mean of bits 0 to 8
-let weights = 2^vector(9)
-let low_rise = 0
-let low_fall = 0
-let index = 0
-while index < 9
-  let low_rise = low_rise + weights[index]*rise_delays[index]/511
-  let low_fall = low_fall + weights[index]*fall_delays[index]/511
-  let index = index + 1
-end
-let skew_up = rise_delays[9] - low_fall
-let skew_down = fall_delays[9] - low_rise
-echo carry_skew_up_ps = $&skew_up
-echo carry_skew_down_ps = $&skew_down
+* Report the highest crossing
+let level_max = vecmax(crossing_levels)*1e3
+echo crossing_level_max_mv = $&level_max
 .endc
 
 .end

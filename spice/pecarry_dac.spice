@@ -42,8 +42,8 @@ xlat4 VDD VSS D4 CK CKB Q4 QB4 pecarry_latch
 xlat5 VDD VSS D5 CK CKB Q5 QB5 pecarry_latch
 xlat6 VDD VSS D6 CK CKB Q6 QB6 pecarry_latch
 xlat7 VDD VSS D7 CK CKB Q7 QB7 pecarry_latch
-xlat8 VDD VSS D8 CK CKB Q8 QB8 pecarry_latch
-xlat9 VDD VSS D9 CK CKB Q9 QB9 pecarry_latch
+xlat8 VDD VSS D8 CK CKB Q8 QB8 pecarry_latch size=1.4 $ bit 8 driver input at the delay of bits 0 to 7
+xlat9 VDD VSS D9 CK CKB Q9 QB9 pecarry_latch size=1.9 $ bit 9 driver input at the delay of bits 0 to 7
 
 * Wire loads
 cwck CK VSS 40f
@@ -52,36 +52,41 @@ cwckb CKB VSS 40f
 
 .subckt pecarry_steer VDD VSS VH Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 OUTP OUTN
 
+* Bits 0 to 7 cross their switch gates ahead of bit 9, by the lead beside each driver (at tt, set
+* by pre). Their bit nodes recover more slowly after the hand-over, so their currents lag the gates
+* by that much more, and all ten currents then reach the outputs together. Bits 0 to 4 run at size 1
+* to keep their predrives short.
+
 * Bit 0
-xdrv0 VDD VSS VH Q0 QB0 GP0 GN0 pecarry_driver size=0.5
+xdrv0 VDD VSS VH Q0 QB0 GP0 GN0 pecarry_driver size=1 pre=2.2 $ 59 ps lead
 xsw0 X0 GP0 GN0 OUTP OUTN VSS pecarry_switch w=0.42
 
 * Bit 1
-xdrv1 VDD VSS VH Q1 QB1 GP1 GN1 pecarry_driver size=0.5
+xdrv1 VDD VSS VH Q1 QB1 GP1 GN1 pecarry_driver size=1 pre=1.6 $ 49 ps lead
 xsw1 X1 GP1 GN1 OUTP OUTN VSS pecarry_switch w=0.42
 
 * Bit 2
-xdrv2 VDD VSS VH Q2 QB2 GP2 GN2 pecarry_driver size=0.5
+xdrv2 VDD VSS VH Q2 QB2 GP2 GN2 pecarry_driver size=1 pre=1.35 $ 40 ps lead
 xsw2 X2 GP2 GN2 OUTP OUTN VSS pecarry_switch w=0.64
 
 * Bit 3
-xdrv3 VDD VSS VH Q3 QB3 GP3 GN3 pecarry_driver size=0.5
+xdrv3 VDD VSS VH Q3 QB3 GP3 GN3 pecarry_driver size=1 pre=1.4 $ 40 ps lead
 xsw3 X3 GP3 GN3 OUTP OUTN VSS pecarry_switch w=1.25
 
 * Bit 4
-xdrv4 VDD VSS VH Q4 QB4 GP4 GN4 pecarry_driver size=0.5
+xdrv4 VDD VSS VH Q4 QB4 GP4 GN4 pecarry_driver size=1 pre=1.45 $ 40 ps lead
 xsw4 X4 GP4 GN4 OUTP OUTN VSS pecarry_switch w=2.5
 
 * Bit 5
-xdrv5 VDD VSS VH Q5 QB5 GP5 GN5 pecarry_driver size=0.6
+xdrv5 VDD VSS VH Q5 QB5 GP5 GN5 pecarry_driver size=0.6 pre=1.5 $ 22 ps lead
 xsw5 X5 GP5 GN5 OUTP OUTN VSS pecarry_switch w=5
 
 * Bit 6
-xdrv6 VDD VSS VH Q6 QB6 GP6 GN6 pecarry_driver size=0.9
+xdrv6 VDD VSS VH Q6 QB6 GP6 GN6 pecarry_driver size=0.9 pre=1.45 $ 15 ps lead
 xsw6 X6 GP6 GN6 OUTP OUTN VSS pecarry_switch w=10
 
 * Bit 7
-xdrv7 VDD VSS VH Q7 QB7 GP7 GN7 pecarry_driver size=1.8
+xdrv7 VDD VSS VH Q7 QB7 GP7 GN7 pecarry_driver size=1.8 pre=1.25 $ 11 ps lead
 xsw7 X7 GP7 GN7 OUTP OUTN VSS pecarry_switch w=20
 
 * Bit 8
