@@ -103,8 +103,8 @@ meas tran level_low find diff at=44n
 let span = (level_high - level_low)/(1023*lsb)
 let levels_ok = (span gt 0.9) * (span lt 1.1)
 let index = 0
-while index < 6
-  let carry_step = (finals[2*floor(index/2)] - finals[2*floor(index/2) + 1])/lsb
+while index < 3
+  let carry_step = (finals[2*index] - finals[2*index + 1])/lsb
   if (carry_step < 0.5) or (carry_step > 1.5)
     let levels_ok = 0
   end
@@ -132,7 +132,7 @@ if edges_ok and levels_ok
   echo glitch_area_pvs = $&worst_area
   echo glitch_peak_lsb = $&worst_peak
 else
-  echo glitch bench invalid: edges_ok = $&edges_ok levels_ok = $&levels_ok span = $&span
+  echo glitch bench invalid, edges $&edges_ok, levels $&levels_ok, span $&span
 end
 
 * Time each bit from the CLK pin to the crossing of its switch gates

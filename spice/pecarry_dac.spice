@@ -58,35 +58,35 @@ cwckb CKB VSS 40f
 * to keep their predrives short.
 
 * Bit 0
-xdrv0 VDD VSS VH Q0 QB0 GP0 GN0 pecarry_driver size=1 pre=2.2 $ 59 ps lead
+xdrv0 VDD VSS VH Q0 QB0 GP0 GN0 pecarry_driver size=1 pre=2.2 $ 57 ps lead
 xsw0 X0 GP0 GN0 OUTP OUTN VSS pecarry_switch w=0.42
 
 * Bit 1
-xdrv1 VDD VSS VH Q1 QB1 GP1 GN1 pecarry_driver size=1 pre=1.6 $ 49 ps lead
+xdrv1 VDD VSS VH Q1 QB1 GP1 GN1 pecarry_driver size=1 pre=1.6 $ 47 ps lead
 xsw1 X1 GP1 GN1 OUTP OUTN VSS pecarry_switch w=0.42
 
 * Bit 2
-xdrv2 VDD VSS VH Q2 QB2 GP2 GN2 pecarry_driver size=1 pre=1.35 $ 40 ps lead
+xdrv2 VDD VSS VH Q2 QB2 GP2 GN2 pecarry_driver size=1 pre=1.35 $ 38 ps lead
 xsw2 X2 GP2 GN2 OUTP OUTN VSS pecarry_switch w=0.64
 
 * Bit 3
-xdrv3 VDD VSS VH Q3 QB3 GP3 GN3 pecarry_driver size=1 pre=1.4 $ 40 ps lead
+xdrv3 VDD VSS VH Q3 QB3 GP3 GN3 pecarry_driver size=1 pre=1.4 $ 38 ps lead
 xsw3 X3 GP3 GN3 OUTP OUTN VSS pecarry_switch w=1.25
 
 * Bit 4
-xdrv4 VDD VSS VH Q4 QB4 GP4 GN4 pecarry_driver size=1 pre=1.45 $ 40 ps lead
+xdrv4 VDD VSS VH Q4 QB4 GP4 GN4 pecarry_driver size=1 pre=1.45 $ 38 ps lead
 xsw4 X4 GP4 GN4 OUTP OUTN VSS pecarry_switch w=2.5
 
 * Bit 5
-xdrv5 VDD VSS VH Q5 QB5 GP5 GN5 pecarry_driver size=0.6 pre=1.5 $ 22 ps lead
+xdrv5 VDD VSS VH Q5 QB5 GP5 GN5 pecarry_driver size=0.6 pre=1.5 $ 21 ps lead
 xsw5 X5 GP5 GN5 OUTP OUTN VSS pecarry_switch w=5
 
 * Bit 6
-xdrv6 VDD VSS VH Q6 QB6 GP6 GN6 pecarry_driver size=0.9 pre=1.45 $ 15 ps lead
+xdrv6 VDD VSS VH Q6 QB6 GP6 GN6 pecarry_driver size=0.9 pre=1.45 $ 13 ps lead
 xsw6 X6 GP6 GN6 OUTP OUTN VSS pecarry_switch w=10
 
 * Bit 7
-xdrv7 VDD VSS VH Q7 QB7 GP7 GN7 pecarry_driver size=1.8 pre=1.25 $ 11 ps lead
+xdrv7 VDD VSS VH Q7 QB7 GP7 GN7 pecarry_driver size=1.8 pre=1.25 $ 9 ps lead
 xsw7 X7 GP7 GN7 OUTP OUTN VSS pecarry_switch w=20
 
 * Bit 8
