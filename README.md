@@ -18,6 +18,14 @@ The five LSBs come from array A1 of 1 uA units (CS1). The five MSBs come from ar
                       +-> [driver] x10 (on level VSS, off level VH) <+
 ```
 
+## Getting started
+
+You need the tools listed under Tools, with sky130A in $PDK_ROOT. From the top of the repository, run `make`. It draws the LSB core with Magic (a few seconds, one line of output), runs the whole DAC at 100 MS/s at tt with the function bench (about two minutes of one core), and runs the linearity bench on the nominal die at tt (about half a minute), which trims the die at 25 C and 1.8 V and measures the carry. It then prints a table of every row that the two runs judged, with its value, unit, limit and status, followed by every figure that they printed.
+
+Each run keeps its folder under build/main: function/ and trim/ hold the decks, the ngspice logs and signoff's table.md and values.csv, and function.log and trim.log hold what `signoff sim` printed. Magic's own messages go to build/pecarry_lsb_layout.log. At tt you should see function_tt and function met with a settled error of a few hundredths of an LSB, a full scale near 1024 uA, a trim code of 16 and a major carry within a few hundredths of an LSB before and after trim. A row shown as missed, or a run that prints no figure, means that the tools or the kit are not set up as described below.
+
+To work on one bench, run it alone at one corner, for example `signoff sim signoff/pecarry.toml settling --corner ss_cold_low`, and read its folder under build/. Only `signoff run` on a configuration, as `make check` does, signs the design off.
+
 ## Results
 
 The figures below are the worst over the corners and mismatch seeds of each row, as printed by `signoff run signoff/pecarry.toml` and `signoff run signoff/pecarry_lsb.toml` in the CI run of commit 13b9a90 (.ci/run on a clean clone, 997 s), both SIGNOFF PASS. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and the project's own ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each of their corners. The LSB core pecarry_lsb (A1, A11, CM12 and their decoupling) is simulated from its extracted layout in every row, and every other block from its schematic with junction areas and estimated wire loads. The Run column names the bench, and "(model)" marks the rows that the real-number model measures with its parameters from the transistors at the same corner and seed.
