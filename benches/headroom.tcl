@@ -63,9 +63,11 @@ puts "headroom: trim code 16 at $corner_temp C, $corner_vdd V"
 if {[catch {
     current_path::set_conditions $corner_vdd $corner_temp
     foreach code {0 1023} {
+        # Reject a stepped operating point as well as a failed one. This path converges directly, and a
+        # gmin-stepped run once ended on a point that broke the current sum at a node by microamperes.
         set lines [current_path::send [concat [current_path::code_commands $code] op]]
         foreach line $lines {
-            if {[regexp -nocase {transient op|stepping failed|error|singular|no convergence} $line]} {
+            if {[regexp -nocase {transient op|stepping|error|singular|no convergence} $line]} {
                 error "operating point of code $code failed: $line"
             }
         }
