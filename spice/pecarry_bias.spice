@@ -10,16 +10,21 @@ xmn0c NGATE IREF n0 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=
 xmn0 n0 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long L for mirror accuracy at 10 uA
 
 * A1 reference sink, 16 uA
-xmn1 n1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.6 times the input diode
-xmn1c NREF1 IREF n1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same density as xmn0c
+* The cascode line sink xmn4 draws its current out of the A1 reference through xrpc, so this sink
+* carries only the rest.
+xmn1 n1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=12.2 l=4 ad=3.54 as=3.54 pd=24.98 ps=24.98 $ 16 uA less the 3.8 uA of xmn4
+xmn1c NREF1 IREF n1 VSS sky130_fd_pr__nfet_01v8_lvt w=12.2 l=0.5 ad=3.54 as=3.54 pd=24.98 ps=24.98 $ same density as xmn0c
 
 * OTA reference sink, 2 uA
 xmn3 n3 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA reference current
 xmn3c NOTA IREF n3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as xmn0c
 
 * Cascode gate line
-xmn4 VBPC NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ plain sink, because VBPC falls to 0.3 V at ss_cold
-xmpc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=20 ad=1.39 as=1.39 pd=10.18 ps=10.18 $ weaker than a source unit, leaves 0.15 V of source margin
+* VBPC hangs 0.16 to 0.25 V below VBP1, so the cascode threshold cancels the source threshold and
+* every A1, A2 and trim source and cascode stays at least 56 mV out of triode at every corner. A
+* diode from VDD tracked neither threshold and left the reference cascodes in triode at ff_hot.
+xmn4 VBPC NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ plain sink, because VBPC falls to 0.31 V at ss_cold
+xrpc NREF1 VBPC VSS sky130_fd_pr__res_high_po_0p35 l=56 $ about 57 kohm, 0.21 V at 3.8 uA
 xcpc VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ second cascode line capacitor, beside the one over the A1 array
 
 * Off-level replica current, 4 uA
