@@ -3,14 +3,17 @@
 .subckt pecarry_msb VDD VSS TOP2 VBPC X5 X6 X7 X8 X9
 
 * A2 reference, 4 units on the 128 uA of CM12
+* The reference cascodes drain onto TOP2, one source Vsg below VDD, where a unit-sized cascode sat in
+* triode at ff_hot. The longer channel raises their threshold enough to keep them 0.12 V out of it,
+* and the width brings their sources back to the Vds of the unit sources.
 xs_ref1 s_ref1 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_ref1 TOP2 VBPC s_ref1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
+xc_ref1 TOP2 VBPC s_ref1 VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.8 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 $ long for a higher threshold, eight 7 um fingers
 xs_ref2 s_ref2 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_ref2 TOP2 VBPC s_ref2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
+xc_ref2 TOP2 VBPC s_ref2 VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.8 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 $ long for a higher threshold, eight 7 um fingers
 xs_ref3 s_ref3 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_ref3 TOP2 VBPC s_ref3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
+xc_ref3 TOP2 VBPC s_ref3 VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.8 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 $ long for a higher threshold, eight 7 um fingers
 xs_ref4 s_ref4 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_ref4 TOP2 VBPC s_ref4 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32 $ narrow, two fingers on one drain, little VDD capacitance on X
+xc_ref4 TOP2 VBPC s_ref4 VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.8 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 $ long for a higher threshold, eight 7 um fingers
 
 * A2 bit 5, 1 unit(s)
 xs_b5_1 s_b5_1 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
