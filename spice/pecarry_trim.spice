@@ -38,11 +38,13 @@ xs4c q4 VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4
 xs4d q4 VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ A1 unit
 
 * Cascodes
-xc0 n0 VBPC q0 VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ A1 cascode
-xc1 n1 VBPC q1 VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ A1 cascode
-xc2 n2 VBPC q2 VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ A1 cascode
-xc3 n3 VBPC q3 VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=1 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ two A1 cascodes wide
-xc4 n4 VBPC q4 VDD sky130_fd_pr__pfet_01v8_lvt w=8.8 l=1 ad=2.55 as=2.55 pd=18.18 ps=18.18 $ four A1 cascodes wide
+* Each is 1.5 A1 cascodes wide for every source unit it carries, which lifts its sources to the Vds
+* of the A1 unit sources at every corner.
+xc0 n0 VBPC q0 VDD sky130_fd_pr__pfet_01v8_lvt w=3.3 l=1 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ 1.5 A1 cascodes
+xc1 n1 VBPC q1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.3 l=1 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ 1.5 A1 cascodes
+xc2 n2 VBPC q2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.3 l=1 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ 1.5 A1 cascodes
+xc3 n3 VBPC q3 VDD sky130_fd_pr__pfet_01v8_lvt w=6.6 l=1 ad=1.91 as=1.91 pd=13.78 ps=13.78 $ three A1 cascodes
+xc4 n4 VBPC q4 VDD sky130_fd_pr__pfet_01v8_lvt w=13.2 l=1 ad=3.83 as=3.83 pd=26.98 ps=26.98 $ six A1 cascodes
 
 * Steering, into TOP1 when the bit is set
 xst0 TOP1 TB0 n0 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, fully on at TOP1 despite its body effect
@@ -62,7 +64,7 @@ xs5a q5 VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4
 xs5b q5 VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ A1 unit
 xs5c q5 VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ A1 unit
 xs5d q5 VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ A1 unit
-xc5 ZERO VBPC q5 VDD sky130_fd_pr__pfet_01v8_lvt w=8.8 l=1 ad=2.55 as=2.55 pd=18.18 ps=18.18 $ four A1 cascodes wide
+xc5 ZERO VBPC q5 VDD sky130_fd_pr__pfet_01v8_lvt w=13.2 l=1 ad=3.83 as=3.83 pd=26.98 ps=26.98 $ six A1 cascodes, as xc4
 xmz1 ZERO ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ M1 density, so its Vds equals TOP1 at every corner
 xmz2 TOP1 ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copies the diode 1:1
 
