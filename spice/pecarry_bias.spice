@@ -27,30 +27,39 @@ xmn4 VBPC NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 xrpc NREF1 VBPC VSS sky130_fd_pr__res_high_po_0p35 l=56 $ about 57 kohm, 0.21 V at 3.8 uA
 xcpc VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ second cascode line capacitor, beside the one over the A1 array
 
-* Off-level replica current, 4 uA
+* Off-level replica current, 4 uA in and 8 uA out
 xmn5 n5 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica chain current
 xmn5c nh IREF n5 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as xmn0c
-xmph nh nh VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, small Vdsat for the ss_cold headroom
-xmpg vgh nh VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xmph
+xmph nh nh VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=3 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ deep weak inversion, Vdsat 0.05 V at ss_cold
+xmpg vgh nh VDD VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=3 nf=2 ad=55.68 as=111.36 pd=384.58 ps=769.16 $ twice xmph, to charge xcvg quickly at power-up
 
 * Off-level replica chain
-xmfr vgh vgh vhr VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower replica at the follower density
-xrh vhr vxr VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 90 kohm, 0.36 V at 4 uA keeps the off switches 0.34 V off at ff_hot
-xmrs VSS VSS vxr vxr sky130_fd_pr__pfet_01v8_lvt w=0.64 l=0.35 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ switch replica at the bit current density
+* VH sits above the switch replica by the drop across xrh plus the threshold step from the
+* standard-Vt replica xmfr to the lvt follower xmf. The step tracks over process and temperature,
+* so only the smaller drop across xrh follows the resistor corner.
+xmfr vgh vgh vhr vhr sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ standard Vt at the follower density, own p-well like xmf
+xrh vhr vxr VSS sky130_fd_pr__res_high_po_0p35 l=19 $ about 21 kohm, 0.10 to 0.17 V
+xmrs VSS VSS vxr vxr sky130_fd_pr__pfet_01v8_lvt w=1.28 l=0.35 ad=0.37 as=0.37 pd=3.14 ps=3.14 $ switch replica at the bit current density
 
 * Off-level follower
-* The follower runs at 200 uA so that VH recovers from a full-scale step with a time constant near
-* 1.3 ns. The gate line carries its own capacitor to VSS, so the VH droop does not pull it down through
-* the follower's gate-source capacitance and leave a slow tail.
-xmf VDD vgh VH VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58 $ replica density at 200 uA
+* The follower runs at 200 uA so that VH recovers quickly from a full-scale step. It sits in its own
+* p-well over deep n-well, with the well on VH, because with its body on VSS the threshold at ss_cold
+* left no room for VH 0.2 V above the bit nodes with xmpg saturated. The gate then couples to VH
+* through the whole gate-body capacitance, so the gate line carries 8 pF of its own to VSS. Otherwise
+* the VH droop pulls the gate down and leaves a slow tail.
+xmf VDD vgh VH VH sky130_fd_pr__nfet_01v8_lvt w=1200 l=0.35 nf=12 ad=174 as=203 pd=1203.5 ps=1404.1 $ wide and short for a small Vgs, 0.53 V at ss_cold
 xmn6 n6 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ 200 uA, input density
 xmn6c VH IREF n6 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ keeps the VH steps off the mirror gates
 xcvh VH VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF against the droop of a full-scale step
-xcvg vgh VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, holds vgh against the follower gate coupling
+xcvg vgh VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ about 8 pF, several times the gate-body capacitance of xmf
 
 * Wire loads
 cw1 IREF VSS 20f
 cw4 NGATE VSS 20f
 cw2 VBPC VSS 30f
 cw3 VH VSS 100f
+
+* P-wells of xmf and xmfr to their deep n-well
+cwf VH VDD 500f
+cwfr vhr VDD 30f
 .ends pecarry_bias
