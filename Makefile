@@ -42,7 +42,7 @@ clean:
 # bench runs at the crossings, outside CI
 CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_low ff_hot_1v62_low ff_hot_1v62_high ss_hot_1v62
-CROSSING_BENCHES := ota_stb linearity settling ripple startup function
+CROSSING_BENCHES := ota_stb headroom linearity settling ripple startup glitch function
 CROSSING_LOGS    := build/crossings
 CROSSING_PAGE    := doc/crossings.md
 CROSSING_JOBS    := 6
