@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, worked concrete cases through it by hand, and reported each fault with its failing case. The figures in the failing cases are those hand calculations from the kit's model parameters, not simulations. The table keeps every finding, the fix that the plan took and the test or run in this project that covers it. A second reading of the plan and the specification later added two verification cases (rows 12 and 13). Rows 14 to 21 come from the review of the first whole circuit, which worked from its netlists and from runs at the corners, at crossings and at scratch operating points. Their failing-case figures are from those runs.
+The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, worked concrete cases through it by hand, and reported each fault with its failing case. The figures in the failing cases are those hand calculations from the kit's model parameters, not simulations. The table keeps every finding, the fix that the plan took and the test or run in this project that covers it. A second reading of the plan and the specification later added two verification cases (rows 12 and 13). Rows 14 to 21 come from the review of the first whole circuit, which worked from its netlists and from runs at the corners, at crossings and at scratch operating points. Their failing-case figures are from those runs. Rows 22 to 26 and 33 to 36 come from the review of the signed-off 10-bit macro, which worked from its netlists and waveforms at the four CI corners and at five crossings, and from whole-DAC tone runs against the model. Rows 27 to 32 of that review concern the drawn core's area, its table-driven drawing and the integrator's documents, and join the table with the drawing of the A2 array and the redrawn LSB core.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,48 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
      - minor
      - M1 and the four M2 units share one source bar with equal straps, and VSS enters at its centre under M1. A hand estimate from the drawn bar, not a simulation, puts the M2 straps within 0.27 ohm of M1's, about 0.007 LSB, which the 25 C trim removes.
      - not covered by a run, because the extraction holds no resistance
+   * - 22
+     - The linearity bench, which makes every carry row and the model's parameters, and the ota_stb bench set the switch gates by resistors altered between 100 ohm and 1 Tohm, an ideal switch in place of the latches and drivers.
+     - breaks a rule of the specification
+     - Both benches place pecarry_steer, the macro's own ten drivers and switch pairs, with each driver's Q and QB held by a bench source through 100 ohm, and the trim inputs come from sources altered between 0 and VDD behind 100 ohm. On the circuit of that review, the carries before and after trim of tt seeds 1 and 2 moved by at most 0.002 LSB and the phase margin not at all.
+     - linearity and ota_stb at every corner; `signoff sim signoff/pecarry.toml linearity --corner tt --samples 2` on commits 5f7ed69 and 3f7c00d
+   * - 23
+     - The major-carry glitch was unmeasured: 512 to 511 gave 2.95 pV s and an 88 LSB spike at ss_cold_low (1.81 pV s at tt), with bit 9 switching after bits 0 to 8 and bits 2 to 4 60 to 120 ps late against the output.
+     - costs the product a dynamic figure
+     - The glitch bench toggles 511 and 512 at 100 MS/s after a full-scale history, and the glitch row holds the area to 1.0 pV s. Each slave node of the latch now has an unloaded inverter of its own, because Q fell 13 ps after it rose at ss_cold_low. The latches of bits 8 and 9 are sized for their driver loads, and the predrives of bits 0 to 7 lead bit 9's by the longer time their bit nodes take to recover (57 ps for bit 0 to 9 ps for bit 7 at tt). The edges are as fast as before. The area went from 1.80, 3.02, 1.26 and 2.98 pV s to 0.315, 0.276, 0.297 and 0.325 pV s at tt, ss_cold, ff_hot and ss_cold_low.
+     - glitch at every corner, which also prints each bit's delay from CLK to its gate crossing; the model's per-bit delays (row 33)
+   * - 24
+     - The A2 reference cascodes sat 26 mV inside triode at ff_hot (20 mV at ff, 1.62 V, 110 C) and the A1 reference cascodes 10 mV, which moved the unit-to-reference ratio by 0.17 %.
+     - costs margin
+     - VBPC now hangs a resistor drop below the A1 gate line, so the cascode threshold tracks the source threshold over the corners. The A2 reference cascodes are longer (L 0.8 um) and the trim cascodes wider. Every source, sink and cascode outside the drawn core keeps at least 0.056 V above Vdsat at the four CI corners and at 1.62 V and 110 C in each process. CM12's M1 and M2 in the drawn core keep only -0.002 to 0.022 V, because M1's Vds is set by M1c in the drawing, so the headroom row is listed in signoff/pending until the core is redrawn.
+     - headroom at every corner, which names the worst device of each block
+   * - 25
+     - VSS was ideal in every bench. A 50 mV, 10 MHz sine on VSS in place of VDD gave 0.379 LSB at ss_cold_low, above the VDD case, because the switch gates' on level and CM12 sit on VSS.
+     - costs margin, unguarded
+     - The ripple bench runs a second time with VDD held and the sine on the macro's VSS against the load ground, and the vss_ripple row holds it to 0.5 LSB.
+     - vss_ripple at every corner
+   * - 26
+     - VH sat only 79 to 92 mV above the bit nodes at ss_cold and ss_cold_low, with the replica mirror xmpg 9 to 23 mV in triode and the replica at half its current. The comments of pecarry_bias and pecarry_switch claimed margins that no corner had.
+     - costs margin, comments untrue
+     - The VH follower sits in a p-well of its own tied to VH, its replica is a standard-Vt device whose threshold step tracks the follower, xrh is cut to about 21 kohm, and xmph and xmpg run in deep weak inversion at 1:2. xmpg keeps 0.060 V at ss_cold, and VH sits 0.17 to 0.27 V above the highest bit node over the four CI corners. The comments now state what holds at each corner, including the on switches in triode at ff_hot.
+     - headroom at every corner, which counts xmpg and prints VH over the highest bit node
+   * - 33
+     - The SFDR row was judged on a model with one delay and one step response, bit 9's, for every bit. On a 10.16 MHz tone the transistors averaged over each clock period gave 65.96 dBc at tt against the model's 70.89.
+     - the stretch row's figure was optimistic
+     - The model takes a delay and a rise for each bit from that bit's own switch current in a step of the whole current path, and every bit shares the ring and tail of the whole output. The tone bench plays the tone through the macro's real inputs on the nominal die at tt, and prints the transistors' SFDR beside the model's on the same codes. Rows hold the transistors to 60 dBc and the two within 3 dB. Before the glitch repair the bench gave 66.02 dBc against the per-bit model's 63.32 (the one-delay model read 70.78).
+     - sfdr_transistors and sfdr_model_agreement in the tone bench at tt
+   * - 34
+     - The model's delay was short for every bit at ss_cold, because the slice deck's clock buffer drove one latch where the macro's drives ten.
+     - costs model agreement
+     - The step deck that the model's delays come from has the clock buffer and all ten latches, drivers and switch pairs of the macro.
+     - linearity at every corner (the model's parameters) and the tone bench at tt
+   * - 35
+     - A deck copied out of a linearity run and rerun by hand drew a different die, because ngspice ran without the run's start-up file (compatibility mode hsa).
+     - a check that could silently run wrong
+     - Every ngspice process that a bench starts itself fails unless ngspice reports compatibility mode hsa: the static current path, the step deck and the tone deck.
+     - linearity, headroom, tone and trim_procedure, which all start their own ngspice
+   * - 36
+     - current_path::measure_code left a plot behind for every operating point, and ngspice slowed as they piled up (512 readings took 455 s, 46 s with a cleanup).
+     - costs any longer sweep
+     - Every reading ends with `destroy all`.
+     - linearity, headroom and trim_procedure, which read their codes through current_path

@@ -8,6 +8,9 @@ namespace eval ::model {
     variable bits 10
     variable units {0 0 0 0 0 1 2 4 8 16}
 
+    # clock period over which a step's charge is counted
+    variable period 10e-9
+
     # output load of the step deck, as in the macro
     variable loadOhms 100
     variable loadFarads 0.5e-12
@@ -293,14 +296,18 @@ proc ::model::static_parameters {measure untrimmed {code 16} {trimmed {}}} {
 }
 
 # Step response of every bit from the step deck, as a list of fits
-# Each bit's own current, through the output pole of the load, is its share of the output, and
-# gives the bit its delay and rise on the step from code 0 to 1023. The ring and the slow tail come
-# from the whole output, because they belong to the shared nodes (VH, the bit nodes, the gate
-# lines) that a full-scale step disturbs, not to the bit that happens to be small.
+# Each bit's own current, through the output pole of the load, is its share of the output. Its rise
+# comes from the 20 and 80 % crossings of that share, and its delay is set so that the model's step
+# leaves the same charge behind over the clock period as the share does. A small bit's share keeps
+# a slow part after its fast onset while its bit node recovers, and the charge, not the onset, is
+# what the output carries over a period. The ring and the slow tail come from the whole output,
+# because they belong to the shared nodes (VH, the bit nodes, the gate lines) that a full-scale
+# step disturbs, not to the bit that happens to be small.
 proc ::model::settling_parameters {directory header netlist label vdd weights} {
     variable loadOhms
     variable loadFarads
     variable wireFarads
+    variable period
     set deck [file join $directory steps.sp]
     write_step_deck $deck $header $netlist $label
     lassign [run_steps $deck $vdd] times edge currents
@@ -315,15 +322,58 @@ proc ::model::settling_parameters {directory header netlist label vdd weights} {
     set full [tcl::mathop::+ {*}$weights]
     set whole [fit_step $times $total $edge [expr {-$full}] $full]
 
-    # then each bit's own timing
+    # then each bit's own rise and charge
     set fits {}
     foreach share $shares weight $weights bit [Range [llength $weights]] {
-        if {[catch {fit_step $times $share $edge [expr {-$weight}] $weight} fit]} {
-            error "bit $bit: $fit"
+        if {[catch {
+            set fit [fit_step $times $share $edge [expr {-$weight}] $weight]
+            set lag [residue_area $times $share $edge [expr {$edge + $period}] [expr {-$weight}] $weight]
+            set fit [dict merge $whole [dict filter $fit key rise_ns]]
+            dict set fit delay_ns [expr {$lag * 1e9 - [model_lag_ns $fit]}]
+            if {[dict get $fit delay_ns] < 0} {
+                error "step leaves less charge than its own rise and ring do"
+            }
+        } message]} {
+            error "bit $bit: $message"
         }
-        lappend fits [dict merge $whole [dict filter $fit key delay_ns rise_ns]]
+        lappend fits $fit
     }
     return $fits
+}
+
+# Charge a step leaves behind, as the time integral of its residue from start to end, in seconds
+proc ::model::residue_area {times values start end initial final} {
+    set step [expr {double($final) - $initial}]
+    if {$step == 0.0} {
+        error "no step between the settled levels"
+    }
+    if {[lindex $times end] < $end} {
+        error "record ends before [format %.2f [expr {$end * 1e9}]] ns"
+    }
+    set area 0.0
+    set previousTime ""
+    foreach time $times value $values {
+        set residue [expr {($final - $value) / $step}]
+        if {$previousTime ne "" && $time > $start && $previousTime < $end} {
+            set from [expr {max($previousTime, $start)}]
+            set to [expr {min($time, $end)}]
+            set slope [expr {($residue - $previousResidue) / ($time - $previousTime)}]
+            set first [expr {$previousResidue + $slope * ($from - $previousTime)}]
+            set last [expr {$previousResidue + $slope * ($to - $previousTime)}]
+            set area [expr {$area + ($first + $last) / 2.0 * ($to - $from)}]
+        }
+        set previousTime $time
+        set previousResidue $residue
+    }
+    return $area
+}
+
+# Residue area of the model's step after its delay, in ns
+proc ::model::model_lag_ns {fit} {
+    dict with fit {
+        return [expr {(1.0 - $ring_fraction - $tail_fraction) * $rise_ns + $ring_fraction * $ring_ns
+            + $tail_fraction * $tail_ns}]
+    }
 }
 
 # Extract every model parameter of one die at a corner into directory/model.params
@@ -459,7 +509,7 @@ cwon OUTN 0 @W@
 set num_threads=1
 echo compatibility $ngbehavior
 save v(CLK) @CURRENTS@
-tran 20p 12n 0 20p
+tran 20p 12.5n 0 20p
 wrdata @WAVE@ v(CLK) @CURRENTS@
 echo steps done
 .endc

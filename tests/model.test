@@ -240,6 +240,35 @@ test run-5 {a trim code outside 0 to 31 stops the model} -body {
 } -returnCodes error -match glob -result {*outside 0..31*}
 
 
+# Charge of a step
+test area-1 {a delayed exponential step leaves its delay plus its time constant} -body {
+    lassign [synthetic_step -100.0 400.0 0.7e-9 0.2e-9 0.0 0.2e-9 0.0 1e-9] times values edge
+    format %.4f [expr {[model::residue_area $times $values $edge [expr {$edge + 9e-9}] -100.0 400.0] * 1e9}]
+} -result 0.9000
+
+test area-2 {an overshoot gives back charge, the same step falling leaves the same} -body {
+    lassign [synthetic_step -100.0 400.0 0.5e-9 0.1e-9 -0.2 0.3e-9 0.0 1e-9] times values edge
+    set rising [model::residue_area $times $values $edge [expr {$edge + 9e-9}] -100.0 400.0]
+    lassign [synthetic_step 400.0 -100.0 0.5e-9 0.1e-9 -0.2 0.3e-9 0.0 1e-9] times values edge
+    set falling [model::residue_area $times $values $edge [expr {$edge + 9e-9}] 400.0 -100.0]
+    list [format %.3f [expr {$rising * 1e9}]] [format %.3f [expr {$falling * 1e9}]]
+} -result {0.560 0.560}
+
+test area-3 {the model's own lag matches the charge of its step} -body {
+    set fit [dict create delay_ns 0.5 rise_ns 0.1 ring_fraction -0.2 ring_ns 0.3 tail_fraction 0.01 tail_ns 1.0]
+    format %.4f [model::model_lag_ns $fit]
+} -result 0.0690
+
+test area-4 {a record shorter than the period fails} -body {
+    lassign [synthetic_step -100.0 400.0 0.5e-9 0.1e-9 0.0 0.1e-9 0.0 1e-9 8e-9] times values edge
+    model::residue_area $times $values $edge [expr {$edge + 10e-9}] -100.0 400.0
+} -returnCodes error -match glob -result {record ends before*}
+
+test area-5 {equal levels fail} -body {
+    lassign [synthetic_step -100.0 400.0 0.5e-9 0.1e-9 0.0 0.1e-9 0.0 1e-9] times values edge
+    model::residue_area $times $values $edge [expr {$edge + 9e-9}] 100.0 100.0
+} -returnCodes error -result {no step between the settled levels}
+
 # Output pole
 test pole-1 {a step through the pole reaches 1 - 1/e after one time constant} -body {
     set times {0.0}

@@ -59,14 +59,14 @@ The drawn core passes both DRC decks with no error and matches its schematic in 
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole DAC at 100 MS/s at tt (function bench) and the trim of the nominal die (linearity bench without mismatch), then prints their figures as a table |
-| `make layout` | draws the LSB core with its Magic script into build/layout/pecarry_lsb.gds |
+| `make` | runs the whole DAC at 100 MS/s at tt (function bench) and the trim of the nominal die (linearity bench without mismatch), then prints their rows with units and limits, and every figure, as a table |
+| `make layout` | draws the LSB core with its Magic script into build/layout/pecarry_lsb.gds, keeps Magic's messages in build/pecarry_lsb_layout.log and prints one line with the DRC count |
 | `make check` | runs the Tcl tests, builds the layout, then `signoff run` on signoff/pecarry_lsb.toml and on signoff/pecarry.toml, then prints signoff/pending |
-| `make crossings` | runs six benches once at each crossing outside CI (about an hour of CPU on 6 cores) and writes the Crossings page in doc/ |
+| `make crossings` | runs eight benches once at ss_cold_low and at each crossing outside CI and writes the Crossings page in doc/, naming the commit |
 | `make logic` | runs the reset test and the testbench of pecarry_ctrl in Icarus, and takes pecarry_ctrl through the stock OpenROAD flow into build/flow (about 2.5 minutes) |
 | `make model-params` | runs the linearity bench on the nominal die at tt and writes model/pecarry_tt.params, the model parameters that the logic testbench reads |
 | `make plots` | runs the linearity bench (two seeds at tt) and the settling bench at tt, then draws the four datasheet plots into doc/ with gnuplot and KLayout |
-| `make trim-seeds` | runs the production trim procedure at 25 C and 1.8 V on 200 fixed mismatch seeds at tt (about 7 minutes of CPU, 3 minutes on 3 cores) and writes doc/trim_seeds.md with the dice counted by bin and every rejected or missed seed listed |
+| `make trim-seeds` | runs the production trim procedure at 25 C and 1.8 V on 200 fixed mismatch seeds at tt (about 7 minutes of CPU, 3 minutes on 3 cores) and writes doc/trim_seeds.md with the dice counted by bin and every rejected or missed seed listed, naming the commit |
 
 ## Tools
 

@@ -40,7 +40,7 @@ You drive D and T from the register logic pecarry_ctrl (rtl/pecarry_ctrl.sv), wh
 | trim_load, trim_in[4:0] | input | loads the trim code on the rising edge of clk |
 | D[9:0], T[4:0] | output | launched on the falling edge of clk, half a period from the edge on which the macro samples D |
 
-A code loaded on rising edge n leaves pecarry_ctrl on the falling edge that follows, is sampled by the macro on edge n + 1, and starts to move the output 0.4 to 0.8 ns later (the delay that the linearity bench fits to the bit-9 slice over the corners).
+A code loaded on rising edge n leaves pecarry_ctrl on the falling edge that follows, is sampled by the macro on edge n + 1, and starts to move the output about 0.5 ns later at tt (each bit's delay that the linearity bench fits at every corner, listed in its log).
 
 ## Operating conditions
 
@@ -110,7 +110,9 @@ A missing or garbled reading rejects the die at once. The procedure logs every r
 
 ## Model
 
-You can simulate the macro in a digital testbench with model/pecarry_dac.sv, a real-number SystemVerilog model with the ports of the macro and output currents in microamps. Code k of the trim adds (k - 16) times the trim step to every A2 unit, and each code change settles after a delay through a rise, a ring and a slow tail, each an exponential. The parameters are read at time zero from a text file of name and value lines (the parameter PARAMS, or the plusarg +pecarry_params=FILE). The linearity bench writes such a file for every corner and mismatch sample from the operating points of the current path (the ten bit weights and the trim step) and from a short transient of the bit-9 slice (latch, driver, switch pair and the whole current path with its output load). model/pecarry_tt.params holds the nominal die at tt and is written by `make model-params`. Use the file of the corner and seed you need from the linearity runs under build/signoff/pecarry/spec/linearity.
+You can simulate the macro in a digital testbench with model/pecarry_dac.sv, a real-number SystemVerilog model with the ports of the macro and output currents in microamps. Code k of the trim adds (k - 16) times the trim step to every A2 unit. Each bit switches after a delay of its own, and its share of the output then settles through a rise of its own and a ring and a slow tail that every bit shares, each an exponential. A bit's delay is chosen so that its step leaves the same charge behind over a clock period as the transistors' do, because a small bit's current keeps a slow part after its fast onset while its bit node recovers. The parameters are read at time zero from a text file of name and value lines (the parameter PARAMS, or the plusarg +pecarry_params=FILE). The linearity bench writes such a file for every corner and mismatch sample. The ten bit weights and the trim step come from operating points of the current path. The delays and rises come from a 12.5 ns transient of the whole current path with the macro's clock buffer, ten latches, drivers and switch pairs and its output load, stepping from code 0 to 1023, in which each switch pair's own current is sensed and taken through the output pole of the load. The ring and tail come from the sum of those currents, that is the output itself. model/pecarry_tt.params holds the nominal die at tt and is written by `make model-params`. Use the file of the corner and seed you need from the linearity runs under build/signoff/pecarry/spec/linearity.
+
+The tone bench checks the model's dynamics against the transistors. It plays a full-scale 10.16 MHz tone (13 cycles in 128 samples after 10 samples of warm-up) through the macro's inputs on the nominal die at tt, averages the output over each clock period, and compares the SFDR with the model's on the same codes and parameters of the same die.
 
 ## Area
 
@@ -138,4 +140,8 @@ Layout of the LSB core pecarry_lsb (253.60 um by 94.35 um), every level shown. D
 
 ## Limitations
 
-Only the LSB core is drawn and extracted. Every other block is simulated from its schematic with junction areas and estimated wire loads, so the settling, ripple and power figures do not include the wiring of a drawn A2 array. ngspice has no periodic noise analysis, and no noise figure is given. The resistance of the CM12 source straps is a hand estimate of 0.27 ohm (about 0.007 LSB of carry), because the extraction holds capacitance only. The model's ring term overstates the overshoot of the bit-9 slice at ss_cold (35 uA against 20 uA at its peak) but follows the transistors within 0.25 uA from 1.6 ns after the edge. SFDR is taken from the model, whose settling is linear, so it shows the static errors of the bit weights and not the code-dependent switching of the transistors.
+Only the LSB core is drawn and extracted. Every other block is simulated from its schematic with junction areas and estimated wire loads, so the settling, ripple and power figures do not include the wiring of a drawn A2 array. ngspice has no periodic noise analysis, and no noise figure is given. The resistance of the CM12 source straps is a hand estimate of 0.27 ohm (about 0.007 LSB of carry), because the extraction holds capacitance only.
+
+CM12's M1 and M2 in the drawn LSB core run close to triode, 0.012 V above Vdsat at tt and -0.002 V at ff_hot, so the headroom row of 50 mV is not met there and stands in signoff/pending. Every other source, sink and cascode of the current path keeps at least 50 mV at every corner.
+
+The model has no feedthrough term. Before a large step the transistors' output moves the wrong way for about 50 ps, by about 6 % of a full-scale step, as the switch gates couple into the outputs. The 9.9 MHz SFDR of the stretch row comes from the model at every corner and seed, while the transistor SFDR is measured on the tone bench at tt on the nominal die alone. The glitch row runs without mismatch.

@@ -93,3 +93,35 @@ The model first split names such as bit3_rise_ns with `$sscanf(name, "bit%d_%s",
 ## Ground ripple with the supply riding on VSS hid the ground path
 
 The first VSS case of the ripple bench moved the macro's ground with the supply source sitting on it, so VDD moved with VSS and only the ground between the macro and its loads rippled. It gave 0.051 LSB at tt, a quarter of the VDD case. With VDD held to the load ground and the sine on VSS alone, as on a die whose ground bounces under a stiff supply, the error is 0.224 LSB at tt and 0.352 LSB at ss_cold_low (`signoff sim signoff/pecarry.toml ripple`), and the row holds that case.
+
+## Latch output fell later than it rose
+
+At ss_cold_low the latch's Q fell 13 ps after it would have risen (4 ps at tt), so bit 9 and bits 0 to 8 were skewed in opposite senses in the two carry directions, and 512 to 511 gave 2.98 pV s against 0.28 pV s the other way (glitch bench). The slave node was fed from masterb, an inverter also loaded by the master keeper, and slaveb from master itself. Feeding slaveb from a copy of the masterb inverter made it worse (16 ps), because masterb still carried the keeper. Each slave node now has an unloaded inverter of its own, and rise and fall agree within about 1 ps at every corner.
+
+## Top bits switched late behind their heavier driver inputs
+
+Q9 came 20 to 30 ps after the other latches and Q8 about 12 ps, because the bit-9 driver input is 15.4 um of gate. Scaling only the latch output inverters (2.5 times on bit 9) made Q9 30 ps later still, because the slave node slowed. The latch's size parameter now scales the slave drive, the pass gates and the outputs together, at 1.9 for bit 9 and 1.4 for bit 8, which brings Q8 and Q9 within about 0.5 ps of the other bits at tt.
+
+## Aligned gates still left bit 9's current early
+
+With every gate crossing aligned, the glitch area was still 1.16 and -1.11 pV s at tt, because each bit's current lags its gate crossing by the time its bit node takes to recover from the make-before-break dip, and that time grows as the bit current shrinks. Against bit 9 at tt the lag is 2, 5, 11 and 20 ps for bits 8, 7, 6 and 5, and 36 to 62 ps for bits 0 to 4 in the LSB core. Oversizing the drivers of bits 5 to 7 gave 0.10 pV s at tt but 0.53 at ss_cold_low and 0.72 at ff_hot, and weakening their VH pull-ups moved bit 5 by 48 ps at ss_cold_low, so both were dropped. The driver's pre parameter now widens only its predrive, which gives a lead that is nearly the same at every corner, and bits 0 to 7 lead bit 9 at their gates by 57 ps (bit 0) to 9 ps (bit 7) at tt. Bits 0 to 4 moved from driver size 0.5 to 1, so their predrives keep 0.15 um pull-downs. About 5 ps of skew remain between ss_cold_low and the other corners, which no size moved, and they set the remaining 0.3 pV s.
+
+## Full-scale settling at ff_hot grew after the delay matching
+
+At ff_hot the settling bench went from 2.72 to 3.05 ns after the bit paths were matched, against 6 ns. VH droops as before (0.721 V against 0.719 V at its lowest), but the LSB bit nodes now recover faster (X4 5.8 mV low 1.5 ns after the step, 9.3 mV before), and that recovery had partly cancelled the slow positive tail of the top bits. The peak error at 2 ns rose from 0.64 to 0.91 LSB. It was left, because undoing it would skew bits 0 to 4 again.
+
+## Reference cascodes in triode at ff_hot
+
+VBPC came from a PMOS diode to VDD, which follows neither the source nor the cascode threshold, so at ff_hot the A1 sources took 0.665 V and left 0.168 V to the A1 reference cascodes, which drain one Vsg below VDD. Widening that diode with a resistor below it mended ff_hot but left the A2 sources 0.048 V at ss_cold_low with low passives. VBPC now sits a resistor drop (xrpc, about 57 kohm at 4 uA) below the A1 gate line, so the cascode threshold cancels the source threshold. xmn4's 4 uA is taken out of the A1 reference, so xmn1 was narrowed to 12.2 um. A first version at 2 uA and 125 kohm slowed start-up to 5.7 us, because VBPC slewed at 2 uA. The A2 reference cascodes could not hold 50 mV beside the A2 sources when sized as units, and widening only moved margin between the two, so they are now longer (W 56 um, L 0.8 um, eight fingers), whose higher threshold gives the cascode 0.12 V at ff_hot. The reference sources then see a Vds 10 to 18 mV away from the units' over the corners, and the carry at ss_cold_low moved from -0.030 to -0.069 LSB on the nominal die, with its drift from the 25 C trim about as before. The trim cascodes are 1.5 A1 cascodes wide for each source unit, because the trim sources ran 15 mV behind the A1 sources.
+
+## VH replica could not fit in the supply at ss_cold
+
+The replica mirror xmpg drains into vgh, which sat at the bit-node replica plus the drop across xrh plus the follower's Vgs, about 0.85 + 0.36 + 0.5 V, above 1.62 V at ss_cold, so xmpg was in triode and the replica carried half its current. The 3.3 V native NMOS would fit, but the macro uses 1.8 V devices only. The follower xmf now sits in a p-well of its own over deep n-well tied to VH (Vgs 0.53 V at ss_cold), a standard-Vt replica gives a threshold step of 0.10 to 0.16 V that tracks over corners, xrh is cut to about 21 kohm, and xmph and xmpg run in deep weak inversion. Modelled with the kit's p-well diode, the wells made ngspice reach its operating point by gmin stepping, on a point that broke the current balance at vhr by 3.4 uA and left VH 0.24 V below the bit nodes, and the first headroom bench accepted it. The wells are now estimated capacitors, and the headroom bench rejects a stepped operating point. The body-tied follower couples its gate to VH through its whole gate-body capacitance, which raised the code-0 spread at tt from 0.027 to 0.093 LSB. Currents of 300 and 400 uA gave 0.071 and 0.062 LSB, a 12 uA replica 0.092, the well on vhr 0.055, and 6 and 12 pF on vgh 0.043 and 0.033, so the follower is 0.35 um long with about 8 pF on vgh, at 0.032 LSB. That capacitor slowed start-up to 4.94 us, and the replica now runs from a 1:2 mirror at 8 uA, which brought it to 3.77 us at ss_cold.
+
+## CM12 in the drawn core short of headroom
+
+The headroom bench finds CM12's M1 and M2 0.012 V above Vdsat at tt, 0.022 V at ss_cold and ss_cold_low and -0.002 V at ff_hot. M1's Vds is Vgs(M1) minus Vgs(M1c), both fixed by the drawing, and the OTA holds D2 at D1. Sweeping the trim current into TOP1 from 28 to 36 uA moves the margin by only 1 to 1.5 mV per uA. The fix belongs to the redraw of the LSB core, with a wider M1c or a gate bias of its own, and the row stays in signoff/pending until then.
+
+## Per-bit onset delays read the drivers' lead as skew
+
+The first per-bit model took each bit's delay from the 20 and 80 % crossings of its own current. After the delay matching, the gates of bits 0 to 7 lead bit 9's on purpose, so their currents start early and finish late while their bit nodes recover, and the onset read that lead as skew. On the nominal die the model's tone SFDR then stood 0.67 dB from the transistors at tt but 4.86 dB at ss_cold (66.26 against 71.12 dBc), and the stretch SFDR row read 53.8 dBc at ss_cold on seed 4. Each bit's delay is now set so that the model's step leaves the same charge over the clock period as the bit's own current does, which is what a period-averaged output carries. The tone bench then gave 69.18 against 70.80 dBc at tt and 68.69 against 71.12 dBc at ss_cold (`signoff sim signoff/pecarry.toml tone --corner tt` and `--corner ss_cold`, the second a scratch run, because the tone rows hold tt alone).
