@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/pecarry_lsb.toml
 LOGS        := build/main
 
 # source of the generated pages, as git names it
-SOURCE_COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+SOURCE_COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 
 .PHONY: all function trim test check clean layout
 

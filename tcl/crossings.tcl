@@ -15,18 +15,25 @@ proc ::crossings::read_lines {path} {
 
 # Split a figure list as printed, or return no pairs for a failure message
 # signoff prints the figures as "name=value, name=value" and a failed run as plain words, so
-# the first item decides which it is, and every later item must then be a figure too.
+# the first item decides which it is, and every later item must then be a figure too. A long
+# list ends in "and N more", which names how many figures signoff left unprinted.
 proc ::crossings::figure_pairs {path summary} {
     set items [split [string map {", " \x1f} $summary] \x1f]
     if {![regexp {^\w+=\S+$} [lindex $items 0]]} {
         return {}
     }
     set pairs {}
+    set last [expr {[llength $items] - 1}]
+    set index 0
     foreach item $items {
-        if {![regexp {^(\w+)=(\S+)$} $item -> name value]} {
+        if {$index == $last && [regexp {^(\w+)=(\S+) and ([0-9]+) more$} $item -> name value more]} {
+            lappend pairs $name $value ... "$more more"
+        } elseif {![regexp {^(\w+)=(\S+)$} $item -> name value]} {
             error "$path: unreadable figure '$item' in '$summary'"
+        } else {
+            lappend pairs $name $value
         }
-        lappend pairs $name $value
+        incr index
     }
     return $pairs
 }
@@ -38,7 +45,7 @@ proc ::crossings::row_result {path status text} {
         dict set result detail $text
         return $result
     }
-    if {![regexp {^(\S+)(?: ([^\s(]\S*))? \(([^)]+)\) at (.+)$} $text -> value unit limit where]
+    if {![regexp {^(\S+)(?: ([^\s(][^(]*?))? \(([^)]+)\) at (.+)$} $text -> value unit limit where]
             || ![string is double -strict $value]} {
         error "$path: unreadable row result '$text'"
     }
@@ -142,7 +149,11 @@ proc ::crossings::corner_tables {runs} {
     foreach run $runs {
         set words {}
         foreach {name value} [dict get $run figures] {
-            lappend words "$name=$value"
+            if {$name eq "..."} {
+                lappend words "and $value unprinted"
+            } else {
+                lappend words "$name=$value"
+            }
         }
         set printed [join $words ", "]
         if {[dict get $run fault] ne ""} {

@@ -138,6 +138,18 @@ test page-4 {the script takes the commit before its output} -setup {
     file delete $output
 } -result 1
 
+test pairs-1 {a list that signoff cut short keeps its printed figures and the count it left out} -body {
+    crossings::figure_pairs test.log "edge=5.5e-08, glitch_area_pvs=0.084948, delay_b7_rise_ps=721.3 and 6 more"
+} -result {edge 5.5e-08 glitch_area_pvs 0.084948 delay_b7_rise_ps 721.3 ... {6 more}}
+
+test pairs-2 {a cut short list anywhere but at its end fails} -body {
+    crossings::figure_pairs test.log "edge=5.5e-08, glitch_area_pvs=0.084948 and 6 more, glitch_peak_lsb=17.4"
+} -returnCodes error -match glob -result {*unreadable figure 'glitch_area_pvs=0.084948 and 6 more'*}
+
+test result-1 {a unit of two words is read whole} -body {
+    crossings::row_result test.log met "0.434728 pV s (at most 1) at ff_hot_1v62_high"
+} -result {value 0.434728 unit {pV s} limit {at most 1} where ff_hot_1v62_high detail {}}
+
 # Missing and garbled output
 test garbled-1 {a missing log is an error} -body {
     crossings::read_run [file join $logDirectory settling.nowhere.log]
