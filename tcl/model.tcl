@@ -329,16 +329,26 @@ proc ::model::settling_parameters {directory header netlist label vdd weights} {
             set fit [fit_step $times $share $edge [expr {-$weight}] $weight]
             set lag [residue_area $times $share $edge [expr {$edge + $period}] [expr {-$weight}] $weight]
             set fit [dict merge $whole [dict filter $fit key rise_ns]]
-            dict set fit delay_ns [expr {$lag * 1e9 - [model_lag_ns $fit]}]
-            if {[dict get $fit delay_ns] < 0} {
-                error "step leaves less charge than its own rise and ring do"
-            }
+            dict set fit delay_ns [charge_delay_ns [expr {$lag * 1e9}] $fit]
         } message]} {
             error "bit $bit: $message"
         }
         lappend fits $fit
     }
     return $fits
+}
+
+# Delay that gives the model's step a lag of lag ns
+# A step can't start before its clock edge, so a bit whose current gives back more charge than the
+# model's rise and ring leave behind (a 1 uA bit that overshoots for nanoseconds) starts at the
+# edge, and the log says so.
+proc ::model::charge_delay_ns {lag fit} {
+    set delay [expr {$lag - [model_lag_ns $fit]}]
+    if {$delay < 0} {
+        puts [format "model: a bit leaves %.3f ns less charge than its model step can, so it starts at the edge" [expr {-$delay}]]
+        return 0.0
+    }
+    return $delay
 }
 
 # Charge a step leaves behind, as the time integral of its residue from start to end, in seconds

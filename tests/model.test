@@ -259,6 +259,11 @@ test area-3 {the model's own lag matches the charge of its step} -body {
     format %.4f [model::model_lag_ns $fit]
 } -result 0.0690
 
+test area-6 {the delay makes up the model's lag, and a lag shorter than the model's own starts at the edge} -body {
+    set fit [dict create delay_ns 0.0 rise_ns 0.1 ring_fraction 0.0 ring_ns 0.1 tail_fraction 0.0 tail_ns 1.0]
+    list [format %.3f [model::charge_delay_ns 0.65 $fit]] [model::charge_delay_ns 0.05 $fit]
+} -output "model: a bit leaves 0.050 ns less charge than its model step can, so it starts at the edge\n" -result {0.550 0.0}
+
 test area-4 {a record shorter than the period fails} -body {
     lassign [synthetic_step -100.0 400.0 0.5e-9 0.1e-9 0.0 0.1e-9 0.0 1e-9 8e-9] times values edge
     model::residue_area $times $values $edge [expr {$edge + 10e-9}] -100.0 400.0
