@@ -124,4 +124,4 @@ The headroom bench finds CM12's M1 and M2 0.012 V above Vdsat at tt, 0.022 V at 
 
 ## Per-bit onset delays read the drivers' lead as skew
 
-The first per-bit model took each bit's delay from the 20 and 80 % crossings of its own current. After the delay matching, the gates of bits 0 to 7 lead bit 9's on purpose, so their currents start early and finish late while their bit nodes recover, and the onset read that lead as skew. On the nominal die the model's tone SFDR then stood 0.67 dB from the transistors at tt but 4.86 dB at ss_cold (66.26 against 71.12 dBc), and the stretch SFDR row read 53.8 dBc at ss_cold on seed 4. Each bit's delay is now set so that the model's step leaves the same charge over the clock period as the bit's own current does, which is what a period-averaged output carries. The tone bench then gave 69.18 against 70.80 dBc at tt and 68.69 against 71.12 dBc at ss_cold (`signoff sim signoff/pecarry.toml tone --corner tt` and `--corner ss_cold`, the second a scratch run, because the tone rows hold tt alone).
+The first per-bit model took each bit's delay from the 20 and 80 % crossings of its own current. After the delay matching, the gates of bits 0 to 7 lead bit 9's on purpose, so their currents start early and finish late while their bit nodes recover, and the onset read that lead as skew. On the nominal die the model's tone SFDR then stood 0.67 dB from the transistors at tt but 4.86 dB at ss_cold (66.26 against 71.12 dBc), and the stretch SFDR row read 53.8 dBc at ss_cold on seed 4. Each bit's delay is now set so that the model's step leaves the same charge over the clock period as the bit's own current does, which is what a period-averaged output carries. The tone bench then gave 69.18 against 70.80 dBc at tt and 68.69 against 71.12 dBc at ss_cold (`signoff sim signoff/pecarry.toml tone --corner tt` and `--corner ss_cold`, the second a scratch run, because the tone rows hold tt alone). On tt seed 2 the 1 uA bit 0 then gave back 0.026 ns more charge than the model's own step leaves, so the fit asked for a delay before the clock edge and the run failed. Such a bit now starts at its edge, and the linearity log says so.
