@@ -26,12 +26,12 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
      - Trim moves all 31 A2 units, so the trimmed INL near codes 31 and 992 has a sigma of 5.2 unit sigmas. At 0.37 % units ten seeds stay within 1.0 LSB with a probability of only 0.23.
      - blocks inl_trimmed
      - A2 units are sized for 0.2 % (W = 60 um, L = 12 um, lvt) in pecarry_msb.
-     - inl_trimmed in the linearity bench, measured on the real-number model at three corners and ten seeds (0.432 LSB worst in the CI run of commit 13b9a90). `make trim-seeds` covers only the carry of 200 seeds, not their INL
+     - inl_trimmed in the linearity bench, measured on the real-number model at three corners and ten seeds (0.437 LSB worst in the CI run of commit d3d6e1f). `make trim-seeds` covers only the carry of 200 seeds, not their INL
    * - 4
      - A die read at -3.95 LSB needed code 32, which wrapped to 0. A die near zero kept code 16 and a second pass divided by a step measured over no change. The endpoint LSB moved with the trimmed error.
      - blocks the trim rules
      - The carry is read in A1 units. The die is rejected outside codes 0 to 31, for a step outside 0.2 to 0.3 LSB, or for a missing or garbled reading. The code is clamped, and no second pass runs when the code did not change.
-     - tests/trim.test with these cases on synthetic tables and tests/trim_procedure.test on synthetic dies; dnl_carry_trimmed in the linearity bench; `make trim-seeds`, whose 200 dice at tt all passed (the Production trim page in doc/)
+     - tests/trim.test with these cases on synthetic tables and tests/trim_procedure.test on synthetic dies; dnl_carry_trimmed in the linearity bench; `make trim-seeds`, in which 199 of 200 dice at tt passed on commit 7a09f15, and seed 1 was rejected for a measured step of 0.324 LSB1 a code although both of its readings lay within 0.19 LSB1 (the Production trim page in doc/)
    * - 5
      - Register logic launching D from rising-edge flops changed D 0.2 to 0.5 ns after the edge and raced the macro's latches, while its slack rows looked only inside the logic.
      - blocks use with the logic
@@ -65,7 +65,7 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 11
      - The power and ripple runs at reltol 1e-4 each took 5 to 10 CPU minutes, and a fault that reran 30 linearity runs took 45 CPU minutes.
      - minor
-     - The ripple bench stops the clock after loading code 1023, the OTA and logic faults rerun short benches, only the model fault reruns the 30 linearity runs, and a linearity run stays under one CPU minute (13 to 35 s in the CI run of commit 13b9a90).
+     - The ripple bench stops the clock after loading code 1023, the OTA and logic faults rerun short benches, only the model fault reruns the 30 linearity runs, and a linearity run stays under one CPU minute (29 to 59 s of wall time a run, on one thread each, in the CI run of commit d3d6e1f, with the model's step deck of the whole current path).
      - .ci/run prints its wall time
    * - 12
      - A start-up bench that takes its final value from the end of its own record passes a DAC whose bias settles too slowly to reach it, and passes a DAC that never starts.
@@ -125,7 +125,7 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 23
      - The major-carry glitch was unmeasured: 512 to 511 gave 2.95 pV s and an 88 LSB spike at ss_cold_low (1.81 pV s at tt), with bit 9 switching after bits 0 to 8 and bits 2 to 4 60 to 120 ps late against the output.
      - costs the product a dynamic figure
-     - The glitch bench toggles 511 and 512 at 100 MS/s after a full-scale history, and the glitch row holds the area to 1.0 pV s. Each slave node of the latch now has an unloaded inverter of its own, because Q fell 13 ps after it rose at ss_cold_low. The latches of bits 8 and 9 are sized for their driver loads, and the predrives of bits 0 to 7 lead bit 9's by the longer time their bit nodes take to recover (57 ps for bit 0 to 9 ps for bit 7 at tt). The edges are as fast as before. The area went from 1.80, 3.02, 1.26 and 2.98 pV s to 0.315, 0.276, 0.297 and 0.325 pV s at tt, ss_cold, ff_hot and ss_cold_low.
+     - The glitch bench toggles 511 and 512 at 100 MS/s after a full-scale history, and the glitch row holds the area to 1.0 pV s. Each slave node of the latch now has an unloaded inverter of its own, because Q fell 13 ps after it rose at ss_cold_low. The latches of bits 8 and 9 are sized for their driver loads, and the predrives of bits 0 to 7 lead bit 9's by the longer time their bit nodes take to recover (57 ps for bit 0 to 9 ps for bit 7 at tt). The edges are as fast as before. The area went from 1.80, 3.02, 1.26 and 2.98 pV s at tt, ss_cold, ff_hot and ss_cold_low (glitch bench on the signed-off circuits) to 0.315 to 0.325 pV s with the delay matching alone, and to 0.222, 0.157, 0.149 and 0.085 pV s with the headroom repair of row 24 as well, in the CI run of commit d3d6e1f.
      - glitch at every corner, which also prints each bit's delay from CLK to its gate crossing; the model's per-bit delays (row 33)
    * - 24
      - The A2 reference cascodes sat 26 mV inside triode at ff_hot (20 mV at ff, 1.62 V, 110 C) and the A1 reference cascodes 10 mV, which moved the unit-to-reference ratio by 0.17 %.
@@ -145,7 +145,7 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 33
      - The SFDR row was judged on a model with one delay and one step response, bit 9's, for every bit. On a 10.16 MHz tone the transistors averaged over each clock period gave 65.96 dBc at tt against the model's 70.89.
      - the stretch row's figure was optimistic
-     - The model takes a delay and a rise for each bit from that bit's own switch current in a step of the whole current path, and every bit shares the ring and tail of the whole output. The tone bench plays the tone through the macro's real inputs on the nominal die at tt, and prints the transistors' SFDR beside the model's on the same codes. Rows hold the transistors to 60 dBc and the two within 3 dB. Before the glitch repair the bench gave 66.02 dBc against the per-bit model's 63.32 (the one-delay model read 70.78).
+     - The model takes a delay and a rise for each bit from that bit's own switch current in a step of the whole current path, and every bit shares the ring and tail of the whole output. The tone bench plays the tone through the macro's real inputs on the nominal die at tt, and prints the transistors' SFDR beside the model's on the same codes. Rows hold the transistors to 60 dBc and the two within 3 dB. Before the glitch repair the bench gave 66.02 dBc against the per-bit model's 63.32 (the one-delay model read 70.78). In the CI run of commit d3d6e1f the transistors give 70.80 dBc and the model 69.18 dBc, 1.62 dB apart, and a scratch run of the same bench at ss_cold gave 71.12 against 68.69 dBc.
      - sfdr_transistors and sfdr_model_agreement in the tone bench at tt
    * - 34
      - The model's delay was short for every bit at ss_cold, because the slice deck's clock buffer drove one latch where the macro's drives ten.

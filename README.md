@@ -28,32 +28,37 @@ To work on one bench, run it alone at one corner, for example `signoff sim signo
 
 ## Results
 
-The figures below are the worst over the corners and mismatch seeds of each row, as printed by `signoff run signoff/pecarry.toml` and `signoff run signoff/pecarry_lsb.toml` in the CI run of commit 13b9a90 (.ci/run on a clean clone, 997 s), both SIGNOFF PASS. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and the project's own ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each of their corners. The LSB core pecarry_lsb (A1, A11, CM12 and their decoupling) is simulated from its extracted layout in every row, and every other block from its schematic with junction areas and estimated wire loads. The Run column names the bench, and "(model)" marks the rows that the real-number model measures with its parameters from the transistors at the same corner and seed.
+The figures below are the worst over the corners and mismatch seeds of each row, as printed by `signoff run signoff/pecarry.toml` and `signoff run signoff/pecarry_lsb.toml` in the CI run of commit d3d6e1f (.ci/run on a clean clone, 1826 s). pecarry_lsb ended SIGNOFF PASS and pecarry SIGNOFF OPEN, because the headroom row is missed on CM12 inside the drawn core and stands in signoff/pending. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and the project's own ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each of their corners. The LSB core pecarry_lsb (A1, A11, CM12 and their decoupling) is simulated from its extracted layout in every row, and every other block from its schematic with junction areas and estimated wire loads. The Run column names the bench, and "(model)" marks the rows that the real-number model measures with its parameters from the transistors at the same corner and seed.
 
 | Row | Worst | Where | Limit | Run |
 |---|---|---|---|---|
-| Whole DAC at 100 MS/s, settled error from the endpoint line (function_tt, function) | 0.127 LSB | ff_hot | at most 1.0 LSB | function |
-| Full-scale current from codes 0 and 1023 (full_scale, the project's own row) | 1023.7 to 1025.0 uA | | 972 to 1074 uA | function |
-| Spread of code 0 over its twelve visits (memory, the project's own row) | 0.043 LSB | ff_hot | at most 0.1 LSB | function |
-| Power-up settling after the 1 us ramp (startup) | 3.93 us | ss_cold | at most 10 us | startup |
-| Full scale after power-up, from its own operating point (startup_full_scale, the project's own row) | 1023.7 to 1025.1 uA | | 972 to 1074 uA | startup |
-| Major-carry DNL after trim, ten seeds (dnl_carry_trimmed) | 0.181 LSB | ff_hot | at most 0.7 LSB | linearity |
-| The same at 1.62 V and 110 C in each process (dnl_carry_trimmed_hot_low, the project's own row) | 0.156 LSB | ff | at most 0.7 LSB | linearity |
-| The same at ss_cold_low (dnl_carry_trimmed_low, the project's own row) | 0.117 LSB | ss_cold_low | at most 0.7 LSB | linearity |
-| Major-carry DNL before trim, ten seeds (dnl_carry_untrimmed, stretch) | 0.452 LSB | ss_cold | at most 1.0 LSB | linearity |
-| Full-scale step settling to 0.5 LSB after four full-scale toggles (settling) | 3.44 ns | ss_cold_low | at most 6.0 ns | settling |
-| Output error under 50 mV, 10 MHz supply ripple (supply_ripple) | 0.350 LSB | ss_cold_low | at most 0.5 LSB | ripple |
-| Phase margin of the CS2 equalising loop (ota_phase_margin) | 82.0 deg | ss_cold_low | at least 55 deg | ota_stb |
-| Power with random codes at 100 MS/s (power, tt only) | 2.86 mW | tt | at most 5.0 mW | power |
-| INL over all 1024 codes after trim, ten seeds (inl_trimmed) | 0.432 LSB | ss_cold | at most 1.0 LSB | linearity (model) |
-| Model against transistors on the carry before trim (model_carry_agreement) | 0.006 LSB | ff_hot | at most 0.2 LSB | linearity (model) |
-| SFDR of a 9.9 MHz full-scale tone (sfdr, stretch) | 73.2 dBc | ss_cold | at least 60 dBc | linearity (model) |
+| Whole DAC at 100 MS/s, settled error from the endpoint line (function_tt, function) | 0.111 LSB | ff_hot | at most 1.0 LSB | function |
+| Full-scale current from codes 0 and 1023 (full_scale, the project's own row) | 1004.3 to 1033.5 uA | | 972 to 1074 uA | function |
+| Spread of code 0 over its twelve visits (memory, the project's own row) | 0.047 LSB | ff_hot | at most 0.1 LSB | function |
+| Power-up settling after the 1 us ramp (startup) | 4.386 us | ff_hot | at most 10 us | startup |
+| Full scale after power-up, from its own operating point (startup_full_scale, the project's own row) | 1004.4 to 1033.5 uA | | 972 to 1074 uA | startup |
+| Major-carry DNL after trim, ten seeds (dnl_carry_trimmed) | 0.199 LSB | ss_cold, seed 5 | at most 0.7 LSB | linearity |
+| The same at 1.62 V and 110 C in each process (dnl_carry_trimmed_hot_low, the project's own row) | 0.207 LSB | ss, seed 1 | at most 0.7 LSB | linearity |
+| The same at ss_cold_low (dnl_carry_trimmed_low, the project's own row) | 0.165 LSB | ss_cold_low, seed 1 | at most 0.7 LSB | linearity |
+| Major-carry DNL before trim, ten seeds (dnl_carry_untrimmed, stretch) | 0.478 LSB | ss_cold, seed 10 | at most 1.0 LSB | linearity |
+| Full-scale step settling to 0.5 LSB after four full-scale toggles (settling) | 3.331 ns | ss_cold_low | at most 6.0 ns | settling |
+| Output error under a 50 mV, 10 MHz sine on VDD (supply_ripple) | 0.363 LSB | ss_cold_low | at most 0.5 LSB | ripple |
+| The same sine on VSS against the load ground (vss_ripple, the project's own row) | 0.361 LSB | ss_cold_low | at most 0.5 LSB | ripple |
+| Glitch area of the major carry, 511 to 512 and back at 100 MS/s (glitch, the project's own row) | 0.222 pV s | tt | at most 1.0 pV s | glitch |
+| Smallest Vds - Vdsat of the current path at codes 0 and 1023 (headroom, the project's own row, not met) | -0.0024 V | ff_hot | at least 0.05 V | headroom |
+| Phase margin of the CS2 equalising loop (ota_phase_margin) | 81.98 deg | ss_cold_low | at least 55 deg | ota_stb |
+| Power with random codes at 100 MS/s (power, tt only) | 2.873 mW | tt | at most 5.0 mW | power |
+| SFDR of a 10.16 MHz full-scale tone averaged over each clock period, nominal die (sfdr_transistors, the project's own row, tt only) | 70.80 dBc | tt | at least 60 dBc | tone |
+| The model's SFDR on the same tone and die against the transistors' (sfdr_model_agreement, the project's own row, tt only) | 1.620 dB | tt | at most 3.0 dB | tone (model) |
+| INL over all 1024 codes after trim, ten seeds (inl_trimmed) | 0.437 LSB | ss_cold, seed 1 | at most 1.0 LSB | linearity (model) |
+| Model against transistors on the carry before trim (model_carry_agreement) | 0.013 LSB | ff_hot, seed 3 | at most 0.2 LSB | linearity (model) |
+| SFDR of a 9.9 MHz full-scale tone (sfdr, stretch) | 61.69 dBc | ss_cold, seed 1 | at least 60 dBc | linearity (model) |
 | Failed checks of the register logic's testbench around the model (logic_bench) | 0 | | 0 | logic_bench |
 | Outputs of the register logic unknown after reset (logic_reset) | 0 | | 0 | logic_reset |
 | Routing violations of the register logic in the stock flow (logic_route) | 0 | | 0 | logic_flow |
 | Worst setup or hold slack with a 5 % derate (logic_slack_slow, logic_slack_fast) | 0.822 ns slow, 0.295 ns fast | | at least 0 ns | logic_flow |
 
-The drawn core passes both DRC decks with no error and matches its schematic in LVS. Its area is 23,927 um2 (253.6 um by 94.35 um), the figure pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`, and a picture of it is kept in doc/. The crossings outside CI (low supply hot, and passives against transistors) are on the Crossings page in doc/, which `make crossings` writes. Every row of the specification is measured, and signoff/pending lists no open row. The datasheet in doc/ gives the pins, the operating conditions, these figures, the trim procedure, the area and the main plots.
+The stretch SFDR row of the model reads 61.69 to 77.64 dBc over its 30 runs, inside its limit. The headroom figure is set by CM12's M1 and M2 inside the drawn LSB core, and every source, sink and cascode outside it keeps at least 0.059 V at the four corners (the per-block lines of the headroom bench in the same run). The drawn core passes both DRC decks with no error and matches its schematic in LVS. Its area is 23,927 um2 (253.6 um by 94.35 um), the figure pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`, and a picture of it is kept in doc/. The crossings outside CI (low supply hot, and passives against transistors) are on the Crossings page in doc/, which `make crossings` writes. signoff/pending lists the headroom row and the parts not built yet (the 12-bit version and the drawn A2 array). The datasheet in doc/ gives the pins, the operating conditions, these figures, the trim procedure, the area and the main plots.
 
 ## Commands
 

@@ -55,34 +55,39 @@ A code loaded on rising edge n leaves pecarry_ctrl on the falling edge that foll
 
 ## Electrical characteristics
 
-The figures below are the worst over the corners and mismatch seeds of each row, from `signoff run signoff/pecarry.toml` in the CI run of commit 13b9a90 (.ci/run on a clean clone, SIGNOFF PASS). The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each corner they list. In the Source column, "transistors" means the whole current path in ngspice with the LSB core from its extracted layout and every other block from its schematic with junction areas and estimated wire loads, and "model" means the real-number model with its parameters from the transistors at the same corner and seed.
+The figures below are the worst over the corners and mismatch seeds of each row, from `signoff run signoff/pecarry.toml` in the CI run of commit d3d6e1f (.ci/run on a clean clone, SIGNOFF OPEN with the headroom row pending). The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each corner they list. In the Source column, "transistors" means the whole current path in ngspice with the LSB core from its extracted layout and every other block from its schematic with junction areas and estimated wire loads, and "model" means the real-number model with its parameters from the transistors at the same corner and seed.
 
 | Parameter | Conditions | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
 | Resolution | | | 10 bits | | |
-| Full-scale current | codes 0 and 1023, 100 ohm per side | 972 to 1074 uA | 1023.7 to 1025.0 uA | ss_cold_low | transistors, function bench |
-| Settled output error from the endpoint line | 32 codes at 100 MS/s | at most 1.0 LSB | 0.127 LSB | ff_hot | transistors, function bench |
-| Spread of code 0 over its twelve visits | 100 MS/s | at most 0.1 LSB | 0.043 LSB | ff_hot | transistors, function bench |
-| Major-carry DNL after trim | trim code held from 25 C and 1.8 V | at most 0.7 LSB | 0.181 LSB | ff_hot, seed 5 | transistors, linearity bench |
-| Major-carry DNL after trim | 1.62 V and 110 C, each process | at most 0.7 LSB | 0.156 LSB | ff, seed 5 | transistors, linearity bench |
-| Major-carry DNL after trim | ss_cold_low | at most 0.7 LSB | 0.117 LSB | seed 8 | transistors, linearity bench |
-| Major-carry DNL before trim (stretch) | trim code 16 | at most 1.0 LSB | 0.452 LSB | ss_cold, seed 4 | transistors, linearity bench |
-| INL over all 1024 codes after trim | endpoint line | at most 1.0 LSB | 0.432 LSB | ss_cold, seed 5 | model, linearity bench |
-| Model against transistors, carry before trim | each corner | at most 0.2 LSB | 0.006 LSB | ff_hot, seed 10 | model and transistors, linearity bench |
-| SFDR (stretch) | 9.9 MHz full-scale tone at 100 MS/s, first Nyquist zone | at least 60 dBc | 73.2 dBc | ss_cold, seed 5 | model, linearity bench |
-| Full-scale step settling to 0.5 LSB | from the clock edge, after four full-scale toggles | at most 6.0 ns | 3.44 ns | ss_cold_low | transistors, settling bench |
-| Output error under supply ripple | 50 mV peak-to-peak 10 MHz sine on VDD, code 1023 | at most 0.5 LSB | 0.350 LSB | ss_cold_low | transistors, ripple bench |
-| Phase margin of the CS2 equalising loop | | at least 55 deg | 82.0 deg | ss_cold_low | transistors, ota_stb bench |
-| Power-up time | full scale within 0.5 LSB after the 1 us supply ramp | at most 10 us | 3.93 us | ss_cold | transistors, startup bench |
-| Full scale after power-up | from its own operating point | 972 to 1074 uA | 1023.7 to 1025.1 uA | ss_cold_low | transistors, startup bench |
-| Supply power | random codes at 100 MS/s, tt only | at most 5.0 mW | 2.86 mW | tt | transistors, power bench |
+| Full-scale current | codes 0 and 1023, 100 ohm per side | 972 to 1074 uA | 1004.3 to 1033.5 uA | | transistors, function bench |
+| Settled output error from the endpoint line | 32 codes at 100 MS/s | at most 1.0 LSB | 0.111 LSB | ff_hot | transistors, function bench |
+| Spread of code 0 over its twelve visits | 100 MS/s | at most 0.1 LSB | 0.047 LSB | ff_hot | transistors, function bench |
+| Major-carry DNL after trim | trim code held from 25 C and 1.8 V | at most 0.7 LSB | 0.199 LSB | ss_cold, seed 5 | transistors, linearity bench |
+| Major-carry DNL after trim | 1.62 V and 110 C, each process | at most 0.7 LSB | 0.207 LSB | ss, seed 1 | transistors, linearity bench |
+| Major-carry DNL after trim | ss_cold_low | at most 0.7 LSB | 0.165 LSB | ss_cold_low, seed 1 | transistors, linearity bench |
+| Major-carry DNL before trim (stretch) | trim code 16 | at most 1.0 LSB | 0.478 LSB | ss_cold, seed 10 | transistors, linearity bench |
+| INL over all 1024 codes after trim | endpoint line | at most 1.0 LSB | 0.437 LSB | ss_cold, seed 1 | model, linearity bench |
+| Model against transistors, carry before trim | each corner | at most 0.2 LSB | 0.013 LSB | ff_hot, seed 3 | model and transistors, linearity bench |
+| Major-carry glitch area | 511 to 512 and back at 100 MS/s, after a full-scale history | at most 1.0 pV s | 0.222 pV s | tt | transistors, glitch bench |
+| SFDR | 10.16 MHz full-scale tone, 13 cycles in 128 samples, each averaged over its clock period, nominal die | at least 60 dBc | 70.80 dBc | tt | transistors, tone bench |
+| SFDR, model against transistors | the same tone, codes and die | at most 3.0 dB | 1.620 dB | tt | model and transistors, tone bench |
+| SFDR (stretch) | 9.9 MHz full-scale tone at 100 MS/s, first Nyquist zone | at least 60 dBc | 61.69 dBc | ss_cold, seed 1 | model, linearity bench |
+| Full-scale step settling to 0.5 LSB | from the clock edge, after four full-scale toggles | at most 6.0 ns | 3.331 ns | ss_cold_low | transistors, settling bench |
+| Output error under supply ripple | 50 mV peak-to-peak 10 MHz sine on VDD, code 1023 | at most 0.5 LSB | 0.363 LSB | ss_cold_low | transistors, ripple bench |
+| Output error under ground ripple | the same sine on VSS against the load ground, VDD held | at most 0.5 LSB | 0.361 LSB | ss_cold_low | transistors, ripple bench |
+| Smallest Vds - Vdsat of the current path (not met) | codes 0 and 1023, trim code 16 | at least 0.05 V | -0.0024 V | ff_hot | transistors, headroom bench |
+| Phase margin of the CS2 equalising loop | | at least 55 deg | 81.98 deg | ss_cold_low | transistors, ota_stb bench |
+| Power-up time | full scale within 0.5 LSB after the 1 us supply ramp | at most 10 us | 4.386 us | ff_hot | transistors, startup bench |
+| Full scale after power-up | from its own operating point | 972 to 1074 uA | 1004.4 to 1033.5 uA | | transistors, startup bench |
+| Supply power | random codes at 100 MS/s, tt only | at most 5.0 mW | 2.873 mW | tt | transistors, power bench |
 | pecarry_ctrl, failed checks of its testbench around the model | | 0 | 0 | | Icarus, logic_bench |
 | pecarry_ctrl, outputs unknown after reset | | 0 | 0 | | Icarus, logic_reset |
 | pecarry_ctrl, routing violations | stock OpenROAD flow on sky130hd | 0 | 0 | | logic_flow |
 | pecarry_ctrl, worst setup or hold slack | ss 100 C 1.60 V, 5 % derate | at least 0 ns | 0.822 ns | | logic_flow |
 | pecarry_ctrl, worst setup or hold slack | ff -40 C 1.95 V, 5 % derate | at least 0 ns | 0.295 ns | | logic_flow |
 
-The drawn LSB core passes both DRC decks with no error and matches its schematic in LVS (`signoff run signoff/pecarry_lsb.toml`, SIGNOFF PASS in the same CI run). The stretch rows are printed and gate nothing. Noise is not given, because ngspice has no periodic noise analysis.
+The drawn LSB core passes both DRC decks with no error and matches its schematic in LVS (`signoff run signoff/pecarry_lsb.toml`, SIGNOFF PASS in the same CI run). The stretch rows are printed and gate nothing. The headroom row is missed only on CM12 inside the drawn core (see Limitations). Noise is not given, because ngspice has no periodic noise analysis.
 
 ## Trim procedure
 
@@ -106,7 +111,7 @@ A missing or garbled reading rejects the die at once. The procedure logs every r
 | REJECT_FINAL | the final carry exceeds 0.7 LSB |
 | REJECT_READING | a reading is missing or garbled |
 
-`make trim-seeds` runs the procedure on 200 fixed mismatch seeds at tt. Every one of the 200 dice passed, 76 at code 16, 114 after one pass and 10 after two, with codes from 14 to 20. The untrimmed carry read at 25 C reached 0.866 LSB (seed 199), and the trimmed carry stayed within 0.141 LSB (seed 23). The Production trim page in doc/ keeps that run, with the bins and the readings of any die rejected or missed.
+`make trim-seeds` runs the procedure on 200 fixed mismatch seeds at tt. On commit 7a09f15, 199 of the 200 dice passed, 70 at code 16, 125 after one pass and 4 after two, with codes from 13 to 20. The untrimmed carry read at 25 C reached 0.901 LSB (seed 132), and every trimmed carry stayed within 0.184 LSB. Seed 1 was rejected for its trim step. Its carry read +0.140 LSB1 at code 16 and -0.184 LSB1 at code 15, so the second pass measured a step of 0.324 LSB1 a code, outside the 0.2 to 0.3 window, although both readings lie well inside 0.7 LSB. The step that this window screens ran from 0.220 to 0.324 LSB1 over the 130 dice that took a pass, wider than the 0.236 to 0.295 of the circuit before its headroom repair. The Production trim page in doc/ keeps that run, with the bins and the readings of the rejected die.
 
 ## Model
 
@@ -122,19 +127,19 @@ The drawn LSB core pecarry_lsb (A1, A11, the A1 reference, CM12 with its cascode
 
 ![DNL and INL of the model](pecarry_dnl_inl.png)
 
-DNL and INL over 1024 codes of the real-number model, endpoint line. Worst DNL -0.286 LSB at code 256, worst INL -0.185 LSB at code 992. Trim code 16 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1 by `make plots` on commit 4ba62fb.
+DNL and INL over 1024 codes of the real-number model, endpoint line. Worst DNL -0.434 LSB at code 128, worst INL 0.383 LSB at code 31. Trim code 15 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1, by `make plots` on commit e68098e with local changes to the design notes only.
 
 ![Spectrum of the 9.9 MHz tone](pecarry_spectrum.png)
 
-Spectrum of the real-number model's output for a full-scale 9.9 MHz tone, 99 cycles in 1000 samples at 100 MS/s with a rectangular window, bins 1 to 500. SFDR 76.0 dBc, largest spur at 49.5 MHz. Trim code 16 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1 by `make plots` on commit 4ba62fb.
+Spectrum of the real-number model's output for a full-scale 9.9 MHz tone, 99 cycles in 1000 samples at 100 MS/s with a rectangular window, bins 1 to 500. SFDR 75.2 dBc, largest spur at 17.9 MHz. Trim code 15 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1, by `make plots` on commit e68098e with local changes to the design notes only.
 
 ![Full-scale step](pecarry_settling.png)
 
-Full-scale step from code 0 to 1023 after four full-scale toggles, differential output into 100 ohm per side and its error from the final value with the 0.5 LSB band. Settles in 3.12 ns. Made by the settling bench at tt with pecarry_lsb from the extracted layout and the other blocks from their schematics by `make plots` on commit 4ba62fb.
+Full-scale step from code 0 to 1023 after four full-scale toggles, differential output into 100 ohm per side and its error from the final value with the 0.5 LSB band. Settles in 2.96 ns. Made by the settling bench at tt with pecarry_lsb from the extracted layout and the other blocks from their schematics, by `make plots` on commit e68098e with local changes to the design notes only.
 
 ![LSB core layout](pecarry_lsb_layout.png)
 
-Layout of the LSB core pecarry_lsb (253.60 um by 94.35 um), every level shown. Drawn from the GDS of `make layout` by `make plots` on commit 4ba62fb.
+Layout of the LSB core pecarry_lsb (253.60 um by 94.35 um), every level shown. Drawn from the GDS of `make layout` by `make plots` on commit e68098e.
 
 `make plots` makes the four pictures with tcl/plots.tcl and layout/render_png.py from one linearity run (two mismatch samples at tt, of which the plots take sample 1), one settling run at tt and the layout in build/layout.
 
@@ -144,4 +149,4 @@ Only the LSB core is drawn and extracted. Every other block is simulated from it
 
 CM12's M1 and M2 in the drawn LSB core run close to triode, 0.012 V above Vdsat at tt and -0.002 V at ff_hot, so the headroom row of 50 mV is not met there and stands in signoff/pending. Every other source, sink and cascode of the current path keeps at least 50 mV at every corner.
 
-The model has no feedthrough term. Before a large step the transistors' output moves the wrong way for about 50 ps, by about 6 % of a full-scale step, as the switch gates couple into the outputs. The 9.9 MHz SFDR of the stretch row comes from the model at every corner and seed, while the transistor SFDR is measured on the tone bench at tt on the nominal die alone. The glitch row runs without mismatch.
+The model has no feedthrough term. Before a large step the transistors' output moves the wrong way for about 0.1 ns, by about 6 % of a full-scale step (6.5 % in the step deck of tt seed 1 in the CI run of commit d3d6e1f), as the switch gates couple into the outputs. The 9.9 MHz SFDR of the stretch row comes from the model at every corner and seed, while the transistor SFDR is measured on the tone bench at tt on the nominal die alone. The glitch row runs without mismatch.
