@@ -22,7 +22,7 @@ The five LSBs come from array A1 of 1 uA units (CS1). The five MSBs come from ar
 
 You need the tools listed under Tools, with sky130A in $PDK_ROOT. From the top of the repository, run `make`. It draws the LSB core with Magic (a few seconds, one line of output), runs the whole DAC at 100 MS/s at tt with the function bench (about two minutes of one core), and runs the linearity bench on the nominal die at tt (about half a minute), which trims the die at 25 C and 1.8 V and measures the carry. It then prints a table of every row that the two runs judged, with its value, unit, limit and status, followed by every figure that they printed.
 
-Each run keeps its folder under build/main: function/ and trim/ hold the decks, the ngspice logs and signoff's table.md and values.csv, and function.log and trim.log hold what `signoff sim` printed. Magic's own messages go to build/pecarry_lsb_layout.log. At tt you should see function_tt and function met with a settled error of a few hundredths of an LSB, a full scale near 1024 uA, a trim code of 16 and a major carry within a few hundredths of an LSB before and after trim. A row shown as missed, or a run that prints no figure, means that the tools or the kit are not set up as described below.
+Each run keeps its folder under build/main: function/ and trim/ hold the decks, the ngspice logs and signoff's table.md and values.csv, and function.log and trim.log hold what `signoff sim` printed. Magic's own messages go to build/pecarry_lsb_layout.log. At tt you should see function_tt and function met with a settled error of a few hundredths of an LSB, a full scale near 1019 uA, a trim code of 16 and a major carry within a few hundredths of an LSB before and after trim. A row shown as missed, or a run that prints no figure, means that the tools or the kit are not set up as described below.
 
 To work on one bench, run it alone at one corner, for example `signoff sim signoff/pecarry.toml settling --corner ss_cold_low`, and read its folder under build/. Only `signoff run` on a configuration, as `make check` does, signs the design off.
 

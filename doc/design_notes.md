@@ -125,3 +125,7 @@ The headroom bench finds CM12's M1 and M2 0.012 V above Vdsat at tt, 0.022 V at 
 ## Per-bit onset delays read the drivers' lead as skew
 
 The first per-bit model took each bit's delay from the 20 and 80 % crossings of its own current. After the delay matching, the gates of bits 0 to 7 lead bit 9's on purpose, so their currents start early and finish late while their bit nodes recover, and the onset read that lead as skew. On the nominal die the model's tone SFDR then stood 0.67 dB from the transistors at tt but 4.86 dB at ss_cold (66.26 against 71.12 dBc), and the stretch SFDR row read 53.8 dBc at ss_cold on seed 4. Each bit's delay is now set so that the model's step leaves the same charge over the clock period as the bit's own current does, which is what a period-averaged output carries. The tone bench then gave 69.18 against 70.80 dBc at tt and 68.69 against 71.12 dBc at ss_cold (`signoff sim signoff/pecarry.toml tone --corner tt` and `--corner ss_cold`, the second a scratch run, because the tone rows hold tt alone). On tt seed 2 the 1 uA bit 0 then gave back 0.026 ns more charge than the model's own step leaves, so the fit asked for a delay before the clock edge and the run failed. Such a bit now starts at its edge, and the linearity log says so.
+
+## One die of 200 rejected for its trim step
+
+After the headroom repair, `make trim-seeds` passed 199 of its 200 dice. Seed 1 read +0.140 LSB1 at code 16 and -0.184 LSB1 at code 15, so the second pass measured a step of 0.324 LSB1 a code and rejected the die, although both readings lay well inside the 0.7 LSB row. The measured step now runs from 0.220 to 0.324 LSB1 over the 130 dice that took a pass, against 0.236 to 0.295 before, after the trim cascodes were widened and VBPC moved to a resistor drop below VBP1. The step from code 16 to 15 swaps the four units of the top trim bit for the eight unit equivalents of the four lower bits, whose series stacks match the units less well. The 0.2 to 0.3 window was left as it is, so the die stays a listed miss on the Production trim page.
