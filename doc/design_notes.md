@@ -128,4 +128,4 @@ The first per-bit model took each bit's delay from the 20 and 80 % crossings of 
 
 ## One die of 200 rejected for its trim step
 
-After the headroom repair, `make trim-seeds` passed 199 of its 200 dice. Seed 1 read +0.140 LSB1 at code 16 and -0.184 LSB1 at code 15, so the second pass measured a step of 0.324 LSB1 a code and rejected the die, although both readings lay well inside the 0.7 LSB row. The measured step now runs from 0.220 to 0.324 LSB1 over the 130 dice that took a pass, against 0.236 to 0.295 before, after the trim cascodes were widened and VBPC moved to a resistor drop below VBP1. The step from code 16 to 15 swaps the four units of the top trim bit for the eight unit equivalents of the four lower bits, whose series stacks match the units less well. The 0.2 to 0.3 window was left as it is, so the die stays a listed miss on the Production trim page.
+After the headroom repair, `make trim-seeds` passed 199 of its 200 dice. Seed 1 read +0.140 LSB1 at code 16 and -0.184 LSB1 at code 15, so the second pass measured a step of 0.324 LSB1 a code and rejected the die, although both readings lay well inside the 0.7 LSB row. The measured step now runs from 0.220 to 0.324 LSB1 over the 130 dice that took a pass, against 0.236 to 0.295 before, after the trim cascodes were widened and VBPC moved to a resistor drop below VBP1. The step from code 16 to 15 swaps the four A1 units of the top trim bit for the nine A1-sized devices of the four lower bits, so it carries their mismatch. How much of the wider spread each change caused was not separated. The 0.2 to 0.3 window was left as it is, so the die stays a listed miss on the Production trim page.
