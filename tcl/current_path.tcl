@@ -3,6 +3,7 @@
 namespace eval ::current_path {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable blocks {pecarry_bias pecarry_lsb pecarry_trim pecarry_ota pecarry_msb pecarry_switch pecarry_driver}
+    variable clockedBlocks [concat $blocks {pecarry_latch pecarry_clkbuf}]
     variable spice ""
     variable log ""
     variable supply ""

@@ -472,11 +472,10 @@ proc ::model::write_step_deck {deck header netlist label} {
     variable loadOhms
     variable loadFarads
     variable wireFarads
-    set blocks [concat $current_path::blocks {pecarry_latch pecarry_clkbuf}]
 
     set out [open $deck w]
     puts $out "* Pecarry bit steps"
-    current_path::write_includes $out $header $netlist $blocks $label
+    current_path::write_includes $out $header $netlist $current_path::clockedBlocks $label
     current_path::write_core $out
     puts $out [SensedSteer]
     set d [lmap bit [Range $bits] {string cat D $bit}]

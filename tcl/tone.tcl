@@ -100,10 +100,9 @@ proc ::tone::write_deck {deck header netlist label codes wave} {
     variable clockDelay
     variable edge
 
-    set blocks [concat $current_path::blocks {pecarry_latch pecarry_clkbuf}]
     set out [open $deck w]
     puts $out "* Pecarry tone at 100 MS/s"
-    current_path::write_includes $out $header $netlist $blocks $label
+    current_path::write_includes $out $header $netlist $current_path::clockedBlocks $label
     puts $out ".include [file join $root benches macro.spice]"
 
     puts $out {
