@@ -5,6 +5,7 @@ SHELL       := /bin/bash
 SIGNOFF     ?= signoff
 CONFIG      := signoff/pecarry.toml
 CORE_CONFIG := signoff/pecarry_lsb.toml
+CONFIG12    := signoff/pecarry12.toml
 LOGS        := build/main
 
 # source of the generated pages, as git names it
@@ -32,6 +33,7 @@ test:
 check: test layout
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG12)
 	@echo "Open items (signoff/pending):"
 	@test -f signoff/pending
 	@grep -v '^#' signoff/pending || echo "none"

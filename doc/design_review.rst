@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, worked concrete cases through it by hand, and reported each fault with its failing case. The figures in the failing cases are those hand calculations from the kit's model parameters, not simulations. The table keeps every finding, the fix that the plan took and the test or run in this project that covers it. A second reading of the plan and the specification later added two verification cases (rows 12 and 13). Rows 14 to 21 come from the review of the first whole circuit, which worked from its netlists and from runs at the corners, at crossings and at scratch operating points. Their failing-case figures are from those runs. Rows 22 to 26 and 33 to 36 come from the review of the signed-off 10-bit macro, which worked from its netlists and waveforms at the four CI corners and at five crossings, and from whole-DAC tone runs against the model. Rows 27 to 32 of that review concern the drawn core's area, its table-driven drawing and the integrator's documents, and join the table with the drawing of the A2 array and the redrawn LSB core.
+The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, worked concrete cases through it by hand, and reported each fault with its failing case. The figures in the failing cases are those hand calculations from the kit's model parameters, not simulations. The table keeps every finding, the fix that the plan took and the test or run in this project that covers it. A second reading of the plan and the specification later added two verification cases (rows 12 and 13). Rows 14 to 21 come from the review of the first whole circuit, which worked from its netlists and from runs at the corners, at crossings and at scratch operating points. Their failing-case figures are from those runs. Rows 22 to 26 and 33 to 36 come from the review of the signed-off 10-bit macro, which worked from its netlists and waveforms at the four CI corners and at five crossings, and from whole-DAC tone runs against the model. Rows 27 to 32 of that review concern the drawn core's area, its table-driven drawing and the integrator's documents, and join the table with the drawing of the A2 array and the redrawn LSB core. Rows 37 to 43 come from the review of the plan of Pecarry12, the 12-bit version, which worked cases by hand and ran a Monte Carlo of the plan's own mismatch numbers through its four-trim procedure.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,38 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
      - costs any longer sweep
      - Every reading ends with `destroy all`.
      - linearity, headroom and trim_procedure, which read their codes through current_path
+   * - 37
+     - TS trims the 255 to 256 carry, which holds one A3 unit, so it pins every A3 unit to that unit's error, and T11 must correct 2048 times the difference between bit 11's mean unit and bit 8's unit. Its sigma is near 2.0 LSB12, and a die whose bit 8 unit alone is 0.21 % low needs T11 below code 0. A five-bit T11 rejected 5 % of dice this way.
+     - blocks dnl_carry_trimmed of Pecarry12
+     - T11 has six bits, zero at code 32, and spans -8.00 to +7.75 LSB12 (pecarry12_trim).
+     - tests t11-1 to t11-3 and span-7 to span-9 of the Pecarry12 trim rules (tests/trim12.test); dnl_carry_trimmed and carries_trimmed of Pecarry12 at three corners and ten seeds
+   * - 38
+     - A first pass usually moves a trim from 16 to 15, which swaps the top bit (four A1 units) for the four lower bits (eight more). At 1.3 to 2 % A1 units that step has a sigma of 14 to 21 % of 0.25 LSB12, so a 0.19 LSB12 step falls below a 0.2 to 0.3 window and a good die is rejected.
+     - blocks the same rows
+     - The 12-bit trim rules accept a measured step of 0.1 to 0.4 LSB12, which still rejects a dead, reversed or doubled step.
+     - tests step-1 to step-7 of tests/trim12.test, including a die whose step at code 15 is 0.19 LSB12
+   * - 39
+     - The A2 gate line (about 95 pF) on a 16 uA reference would take about 12 us to reach 0.5 LSB12, against the 10 us start-up row, and the A1 line about 5 us.
+     - blocks startup
+     - The A2 reference runs at 96 uA (CM12 at 1:24) and the A1 reference at 32 uA. The first circuit still missed the row at tt by 0.06 us, because A11's 4 uA charged about 40 pF of CM12 gates on TOP1, so the CM12 units were made four times smaller (Design notes, section "Pecarry12 start-up waited for TOP1").
+     - startup of Pecarry12 at every corner
+   * - 40
+     - Junctions from the VDD wells onto the bit nodes come to about 165 fF, which alone gives 24 uV under the ripple, and the gate lines, VH and the CS2 loop gave 20 to 49 uV more in the 10-bit, against 25 uV (0.5 LSB12).
+     - blocks supply_ripple
+     - The bit trims inject under an A3 unit's cascode, where the node follows VDD. The ripple bench prints the swing of every contributor. The first circuit still misses both ripple rows, and they stand in signoff/pending with their figures.
+     - supply_ripple and vss_ripple of Pecarry12 at every corner (not met)
+   * - 41
+     - The 10-bit's VH follower gives a code-0 spread of 0.17 to 0.20 LSB12, at the 0.2 LSB12 of the memory row.
+     - costs margin
+     - The VH follower runs at 400 uA with 8 pF on VH (pecarry12_bias).
+     - memory of Pecarry12 at every corner
+   * - 42
+     - With the linearity bench at about 58 operating points a run over 70 runs, and a long settling deck, the 12-bit configuration would take 35 to 45 minutes on 8 cores beside the 10-bit's.
+     - costs the CI aim
+     - Each linearity run reads the four trims through at most 26 tester readings and takes 13 operating points for each set of bit weights (about 10 to 20 CPU seconds a run). Each deck stays under five CPU minutes.
+     - .ci/run prints its wall time
+   * - 43
+     - A 0.25 uA A1 unit needs at least 14 um2 of gate to stay within 2 %, and with the drawing overhead of the 10-bit core the macro comes to 0.11 to 0.12 mm2.
+     - minor
+     - The A1 unit is 0.75 um by 19 um (14.25 um2). The area budget is 0.12 mm2.
+     - not built yet: the 12-bit cores are not drawn (pending keys pecarry12_lsb_layout and pecarry12_mid_layout)

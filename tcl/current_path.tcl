@@ -168,7 +168,12 @@ proc ::current_path::trim_commands {k} {
 
 # Read the differential output current of one code, in amperes
 proc ::current_path::measure_code {code} {
-    set lines [send [concat [code_commands $code] {op {print v(outp) v(outn)} {destroy all}}]]
+    return [read_output [code_commands $code] $code]
+}
+
+# Apply the commands of one code and read the differential output current
+proc ::current_path::read_output {commands code} {
+    set lines [send [concat $commands {op {print v(outp) v(outn)} {destroy all}}]]
     foreach line $lines {
         if {[regexp -nocase {transient op|stepping failed|error|singular} $line]} {
             error "operating point of code $code failed: $line"

@@ -129,3 +129,19 @@ The first per-bit model took each bit's delay from the 20 and 80 % crossings of 
 ## One die of 200 rejected for its trim step
 
 After the headroom repair, `make trim-seeds` passed 199 of its 200 dice. Seed 1 read +0.140 LSB1 at code 16 and -0.184 LSB1 at code 15, so the second pass measured a step of 0.324 LSB1 a code and rejected the die, although both readings lay well inside the 0.7 LSB row. The measured step now runs from 0.220 to 0.324 LSB1 over the 130 dice that took a pass, against 0.236 to 0.295 before, after the trim cascodes were widened and VBPC moved to a resistor drop below VBP1. The step from code 16 to 15 swaps the four A1 units of the top trim bit for the nine A1-sized devices of the four lower bits, so it carries their mismatch. How much of the wider spread each change caused was not separated. The 0.2 to 0.3 window was left as it is, so the die stays a listed miss on the Production trim page.
+
+## Pecarry12 A2 unit longer than the models allow
+
+The A2 unit was first sized at 14.4 um by 23 um for 0.3 % at 4 uA, and ngspice stopped with "could not find a valid modelname". The binned lvt PMOS model ends at L = 20.2 um. The unit is now 12.5 um by 20 um (250 um2), at the same W/L and so the same gate line, and its sigma rises from about 0.3 % to about 0.35 %.
+
+## Pecarry12 full scale moved 8 % over the corners
+
+The first A1 reference was sixteen devices 6.35 um wide, a width fitted at tt so that eight units' current matched one device despite the narrow-channel effect of the 0.75 um units. The linearity bench then gave a full scale of 1030 uA at tt, 944 uA at ss_cold and ss_cold_low and 1107 uA at ff_hot, because the narrow-channel effect moves with process and temperature. Each reference device is now 6 um in eight fingers of 0.75 um, the units' own width, and the same bench gives 1030 uA at tt, 1003 uA at ss_cold and 1053 uA at ff_hot.
+
+## Pecarry12 start-up waited for TOP1
+
+The startup bench at tt took 10.06 us against 10 us. A rerun that saved the inner nodes showed VBP1 settled by 2 us while TOP1, the CM12 input, climbed from 0.09 V at 2 us to 0.65 V at 5 us, with OTA1 railed meanwhile, and TOP2, TOP3 and TOP4 followed only after it. A11 charges TOP1 with its 4 uA alone, and CM12's 25 units of 14 um by 14 um put about 40 pF of gate on it. The units are now 8 um by 8 um at the same W/L, which cuts that charge by three quarters, and the startup bench at tt gives 6.34 us. The CM12 ratio sigma grows to roughly 0.5 %, about 0.08 LSB12 on the 15 to 16 carry and a part of the 255 to 256 carry that TS removes.
+
+## Pecarry12 operating point stepped at ss_cold_low
+
+The headroom bench rejected its operating point at ss_cold_low, because ngspice reached it only by gmin stepping. The nodesets had no entry for the bit nodes, which sit near 0.33 to 0.6 V at tt and 0.56 to 0.78 V at ss_cold_low. With nodesets on X0 to X11 (0.45 V for the A1 bits and 0.7 V for the others) the operating point converges directly at tt and ss_cold_low.
