@@ -99,9 +99,10 @@ while index < 6
   let index = index + 1
 end
 
-* Check the settled levels: 0 and 4095 within 10 % of 204.75 mV apart, the carry step 0.5 to 1.5 LSB
-* The carry step is read in the LSB of the measured endpoints. Full scale moves by up to 8 % over
-* the corners, which alone would shift a step read in nominal LSB by 0.08.
+* Check the settled levels: 0 and 4095 within 10 % of 204.75 mV apart, the carry step 0.2 to 1.8 LSB
+* The macro runs at its zero trim codes, where the nominal die's major carry moves by up to about
+* 0.5 LSB12 over the corners, so the window is wider than the 10-bit's. It still rejects a dead,
+* reversed or doubled step. The step is read in the LSB of the measured endpoints.
 let level_high = 1e9
 let level_low = -1e9
 meas tran level_high find diff at=34n
@@ -111,7 +112,7 @@ let levels_ok = (span gt 0.9) * (span lt 1.1)
 let index = 0
 while index < 3
   let carry_step = (finals[2*index] - finals[2*index + 1])/(span*lsb)
-  if (carry_step < 0.5) or (carry_step > 1.5)
+  if (carry_step < 0.2) or (carry_step > 1.8)
     let levels_ok = 0
   end
   let index = index + 1

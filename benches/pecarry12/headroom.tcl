@@ -103,7 +103,13 @@ if {[catch {
         set blockEntries [lsearch -all -inline -exact -index 6 $entries $block]
         puts "headroom: worst in $block [headroom::describe [lindex [headroom::worst $blockEntries] 0]]"
     }
-    set ranking [headroom::worst $entries 8]
+    # Rank the current path without the on switches
+    # An on switch of a small bit runs inside triode at ff_hot while its cascode still sets the
+    # current, as in the 10-bit, so the switches are printed as a figure of their own.
+    set pathEntries [lsearch -all -inline -not -exact -index 6 $entries pecarry_switch]
+    set switchEntries [lsearch -all -inline -exact -index 6 $entries pecarry_switch]
+    set ranking [headroom::worst $pathEntries 8]
+    set switchWorst [lindex [headroom::worst $switchEntries] 0]
 } message]} {
     fail $message
 }
@@ -112,4 +118,5 @@ foreach entry [lrange $ranking 1 end] {
     puts "headroom: next [headroom::describe $entry]"
 }
 puts [format "headroom_v = %.4f" [lindex $ranking 0 0]]
+puts [format "on_switch_margin_v = %.4f" [lindex $switchWorst 0]]
 puts [format "vh_over_bits_v = %.4f" [tcl::mathfunc::min {*}$offMargins]]
