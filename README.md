@@ -58,7 +58,54 @@ The figures below are the worst over the corners and mismatch seeds of each row,
 | Routing violations of the register logic in the stock flow (logic_route) | 0 | | 0 | logic_flow |
 | Worst setup or hold slack with a 5 % derate (logic_slack_slow, logic_slack_fast) | 0.822 ns slow, 0.295 ns fast | | at least 0 ns | logic_flow |
 
-The stretch SFDR row of the model reads 61.69 to 77.64 dBc over its 30 runs, inside its limit. The headroom figure is set by CM12's M1 and M2 inside the drawn LSB core, and every source, sink and cascode outside it keeps at least 0.059 V at the four corners (the per-block lines of the headroom bench in the same run). The drawn core passes both DRC decks with no error and matches its schematic in LVS. Its area is 23,927 um2 (253.6 um by 94.35 um), the figure pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`, and a picture of it is kept in doc/. The crossings outside CI (low supply hot, and passives against transistors) are on the Crossings page in doc/, which `make crossings` writes. signoff/pending lists the headroom row and the parts not built yet (the 12-bit version and the drawn A2 array). The datasheet in doc/ gives the pins, the operating conditions, these figures, the trim procedure, the area and the main plots.
+The stretch SFDR row of the model reads 61.69 to 77.64 dBc over its 30 runs, inside its limit. The headroom figure is set by CM12's M1 and M2 inside the drawn LSB core, and every source, sink and cascode outside it keeps at least 0.059 V at the four corners (the per-block lines of the headroom bench in the same run). The drawn core passes both DRC decks with no error and matches its schematic in LVS. Its area is 23,927 um2 (253.6 um by 94.35 um), the figure pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`, and a picture of it is kept in doc/. The crossings outside CI (low supply hot, and passives against transistors) are on the Crossings page in doc/, which `make crossings` writes. signoff/pending lists the headroom row, the drawn A2 array that is not built yet, and the open rows and parts of Pecarry12 (below). The datasheet in doc/ gives the pins, the operating conditions, these figures, the trim procedure, the area and the main plots.
+
+## Pecarry12
+
+Pecarry12 is the 12-bit version of the macro, with the same supply, temperature range, IREF, clock and output loads. Full scale is 4095 x 0.25 uA = 1023.75 uA per side, so one LSB (LSB12) is 0.25 uA, or 50 uV differential. The bits split 4 + 4 + 4 over three arrays. Each array's unit current is the total of an always-on replica of the array below, copied by a cascoded NMOS mirror whose drains an OTA holds equal. TS trims the CS3 scale at the 255 to 256 carry, and T9, T10 and T11 trim the weights of bits 9, 10 and 11 at their carries, each under the cascode of one A3 unit of its bit. Every trim steps 0.25 LSB12 a code.
+
+```
+ IREF 10 uA -> [pecarry12_bias] --VBPC, VH------------------------------------+
+ [pecarry12_lsb: A1 15 x 0.25 uA (bits 0-3), A11 16 units, A1 ref 32 uA, CM12] |
+   A11 4 uA -> TOP1, OTA1 holds CM12's drains, 1:24 -> 96 uA -> TOP2           |
+ [pecarry12_mid: A2 15 x 4 uA (bits 4-7), A22 16 units, A2 ref 24 units, CM23] |
+   A22 64 uA -> TOP3 <- TS, (k - 16) x 0.0625 uA, T0 to T4                     |
+   OTA2 holds CM23's drains, 1:2 -> 128 uA -> TOP4                             |
+ [pecarry12_msb: A3 15 x 64 uA (bits 8-11), A3 ref 2 units, dummies]           |
+   S9, S10, S11 <- T9 (T5-T9), T10 (T10-T14), T11 (T15-T20) [pecarry12_trim]   |
+   X0..X11 -> [pecarry_switch] x12 -> OUTP / OUTN                              |
+ CLK -> [pecarry_clkbuf] -> [pecarry_latch] x12 <- D0..D11                     |
+                            -> [pecarry_driver] x12 (VSS / VH) <---------------+
+```
+
+The OTA, switch, latch, driver and clock buffer are the 10-bit blocks, with each bit taking the slice of the 10-bit bit of the same current. The trim codes are TS, T9 and T10 at 16 and T11 at 32 for zero. signoff/pecarry12.toml runs the benches in benches/pecarry12/, and `signoff sim signoff/pecarry12.toml BENCH --corner tt` runs one of them. The linearity bench reads the twelve bit weights from operating points of the static current path with the macro's own drivers and switches, trims the die at 25 C and 1.8 V by the four-trim rules of tcl/trim12.tcl, and prints every carry before and after trim at the corner.
+
+Every block is simulated from its schematic with junction areas and estimated wire loads, because no Pecarry12 core is drawn yet. The figures below are the worst over the corners (tt, ss_cold, ff_hot and ss_cold_low) and the ten fixed seeds of each row, from `signoff run signoff/pecarry12.toml` in the CI run of commit 7d6ba5c (.ci/run on a clean clone with TERM unset and HOME empty, 1943 s). That run ended SIGNOFF OPEN, with every failure on the pending list.
+
+| Row | Worst | Where | Limit | Status |
+|---|---|---|---|---|
+| Whole DAC at 100 MS/s, settled error from the endpoint line (function_tt) | 0.187 LSB12 | tt | at most 1.0 | met |
+| The same at every corner (function) | 0.529 LSB12 | ss_cold_low | at most 1.0 | met |
+| Full scale from codes 0 and 4095 (full_scale, the project's own row) | 1001.9 to 1053.3 uA | | 972.6 to 1074.9 uA | met |
+| Spread of code 0 over its nine visits (memory, the project's own row) | 0.124 LSB12 | ff_hot | at most 0.2 | met |
+| Power-up settling after the 1 us ramp (startup) | 7.30 us | ss_cold | at most 10 | met |
+| Full-scale step settling to 0.5 LSB12 after four toggles (settling) | 4.60 ns | ss_cold | at most 6.0 | met |
+| Glitch area of the major carry, 2047 to 2048 and back (glitch, the project's own row) | 0.159 pV s | tt | at most 1.0 | met |
+| Phase margin, the lower of the two loops (ota_phase_margin) | 81.3 deg | ss_cold_low | at least 55 | met |
+| Phase margin of the CS3 loop (cs3_phase_margin, the project's own row) | 82.9 deg | ss_cold_low | at least 55 | met |
+| Power with random codes at 100 MS/s (power, tt only) | 3.59 mW | tt | at most 5.0 | met |
+| Major-carry DNL after trim, ten seeds (dnl_carry_trimmed) | 0.683 LSB12 | ss_cold, seed 2 | at most 0.7 | met |
+| Every carry of A1, A2 and A3 after trim (carries_trimmed, the project's own row) | 0.683 LSB12 | ss_cold, seed 2 | at most 0.7 | met |
+| Major-carry DNL after trim at ss_cold_low (dnl_carry_trimmed_low, the project's own row) | 0.447 LSB12 | seed 1 | at most 0.7 | met |
+| Major-carry DNL after trim at 1.62 V and 110 C (dnl_carry_trimmed_hot_low, the project's own row) | 0.989 LSB12 | tt, seed 2 | at most 0.7 | not met, pending |
+| Major-carry DNL before trim (dnl_carry_untrimmed, stretch) | 3.97 LSB12 | ss_cold, seed 2 | at most 1.0 | missed, gates nothing |
+| Output error under a 50 mV, 10 MHz sine on VDD (supply_ripple) | 1.23 LSB12 | ss_cold_low | at most 0.5 | not met, pending |
+| The same sine on VSS (vss_ripple, the project's own row) | 1.35 LSB12 | ff_hot | at most 0.5 | not met, pending |
+| Smallest Vds - Vdsat of the current path, codes 0 and 4095 (headroom, the project's own row) | -0.008 V | ff_hot | at least 0.05 | not met, pending |
+| INL after trim, model agreement and SFDR (inl_trimmed, model_carry_agreement, sfdr) | | | | not measured, the model is not built yet |
+| Register logic rows (logic_bench, logic_reset, logic_route, logic_slack_slow, logic_slack_fast) | | | | not measured, the 12-bit logic is not built yet |
+
+The planted fault, an A22 replica one unit short, fails function_tt as it must. The headroom figure is set by the input devices of CM12 and CM23, and the bench prints the on switches apart (bit 0 sits 0.166 V inside triode at ff_hot while its cascode sets the current, as in the 10-bit). The untrimmed major carry has the spread the plan expects from A3 unit mismatch, and the trims bring every seed inside 0.7 LSB12 at the three locked corners and at ss_cold_low, but not at 1.62 V and 110 C, where the untrimmed error drifts too far from its 25 C value. signoff/pending lists these rows with their figures, and also the parts not built yet: the drawn cores, the model, the tester-style production procedure, the logic at 12 bits and the datasheet section.
 
 ## Commands
 
@@ -66,7 +113,7 @@ The stretch SFDR row of the model reads 61.69 to 77.64 dBc over its 30 runs, ins
 |---|---|
 | `make` | runs the whole DAC at 100 MS/s at tt (function bench) and the trim of the nominal die (linearity bench without mismatch), then prints their rows with units and limits, and every figure, as a table |
 | `make layout` | draws the LSB core with its Magic script into build/layout/pecarry_lsb.gds, keeps Magic's messages in build/pecarry_lsb_layout.log and prints one line with the DRC count |
-| `make check` | runs the Tcl tests, builds the layout, then `signoff run` on signoff/pecarry_lsb.toml and on signoff/pecarry.toml, then prints signoff/pending |
+| `make check` | runs the Tcl tests, builds the layout, then `signoff run` on signoff/pecarry_lsb.toml, signoff/pecarry.toml and signoff/pecarry12.toml, then prints signoff/pending |
 | `make crossings` | runs eight benches once at ss_cold_low and at each crossing outside CI and writes the Crossings page in doc/, naming the commit |
 | `make logic` | runs the reset test and the testbench of pecarry_ctrl in Icarus, and takes pecarry_ctrl through the stock OpenROAD flow into build/flow (about 2.5 minutes) |
 | `make model-params` | runs the linearity bench on the nominal die at tt and writes model/pecarry_tt.params, the model parameters that the logic testbench reads |

@@ -145,3 +145,7 @@ The startup bench at tt took 10.06 us against 10 us. A rerun that saved the inne
 ## Pecarry12 operating point stepped at ss_cold_low
 
 The headroom bench rejected its operating point at ss_cold_low, because ngspice reached it only by gmin stepping. The nodesets had no entry for the bit nodes, which sit near 0.33 to 0.6 V at tt and 0.56 to 0.78 V at ss_cold_low. With nodesets on X0 to X11 (0.45 V for the A1 bits and 0.7 V for the others) the operating point converges directly at tt and ss_cold_low.
+
+## Pecarry12 glitch bench voided itself at ss_cold_low
+
+The first full run of signoff/pecarry12.toml printed no glitch area at ss_cold_low, because the bench's validity check found a major-carry step outside 0.5 to 1.5 LSB12. The macro runs that bench at its zero trim codes, and the nominal die's untrimmed major carry is about -0.5 LSB12 at ss_cold_low (the linearity bench with no mismatch), so the real step sat on the edge of the window. The window is now 0.2 to 1.8 LSB12, which still rejects a dead, reversed or doubled step, and the bench gives 0.146 pV s at ss_cold_low.
