@@ -203,14 +203,17 @@ proc ::headroom::finite {value} {
 }
 
 # Parse print output into a dict of instance path and {vds vdsat id}
-# Every line but ngspice's echo of a command must be one reading of a listed device, and every
-# device must have all three.
+# Every line but ngspice's prompt and its echo of a command must be one reading of a listed device,
+# and every device must have all three. With TERM unset, ngspice prints each prompt bare ("ngspice 33
+# ->" once trimmed) and echoes a long command as its scrolled tail behind a "<". Such a line is
+# skipped only when it ends a command that was sent.
 proc ::headroom::parse_readings {lines devices} {
     variable quantities
+    set commands [print_commands $devices]
     set readings [dict create]
     foreach line $lines {
         set line [string trim $line]
-        if {$line eq "" || [regexp {^ngspice [0-9]+ -> } $line]} {
+        if {$line eq "" || [regexp {^ngspice [0-9]+ ->(\s|$)} $line] || [IsEcho $line $commands]} {
             continue
         }
         if {![regexp {^@(\S+)\[(\w+)\]\s*=\s*(\S+)$} $line -> path quantity value]} {
@@ -239,6 +242,20 @@ proc ::headroom::parse_readings {lines devices} {
         error "[dict size $readings] devices read, [llength $devices] listed"
     }
     return $readings
+}
+
+# Match the scrolled tail of a sent command
+proc ::headroom::IsEcho {line commands} {
+    if {[string index $line 0] ne "<" || [string length $line] < 2} {
+        return 0
+    }
+    set tail [string range $line 1 end]
+    foreach command $commands {
+        if {[string range $command end-[expr {[string length $tail] - 1}] end] eq $tail} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Turn readings into margin entries {margin label code vds vdsat id block}

@@ -108,36 +108,6 @@ proc ::pecarry12_headroom::devices {netlistText schematics topText} {
     return $list
 }
 
-# Parse print output, skipping ngspice's prompts and its echo of the print commands
-# With TERM unset, ngspice prints each prompt bare ("ngspice 33 ->" once trimmed) and echoes a long
-# command as its scrolled tail behind a "<". Such a line is skipped only when it ends a command that
-# was sent.
-proc ::pecarry12_headroom::parse_readings {lines devices} {
-    set commands [headroom::print_commands $devices]
-    set kept {}
-    foreach line $lines {
-        set line [string trim $line]
-        if {[regexp {^ngspice [0-9]+ ->(\s|$)} $line]} {
-            continue
-        }
-        if {[string index $line 0] eq "<" && [string length $line] > 1} {
-            set tail [string range $line 1 end]
-            set echo 0
-            foreach command $commands {
-                if {[string range $command end-[expr {[string length $tail] - 1}] end] eq $tail} {
-                    set echo 1
-                    break
-                }
-            }
-            if {$echo} {
-                continue
-            }
-        }
-        lappend kept $line
-    }
-    return [headroom::parse_readings $kept $devices]
-}
-
 # Turn readings of one code into margin entries, each bit with its conducting switch only
 # A switch pair whose off side carries as much as its on side fails, because the code did not
 # reach the switches.

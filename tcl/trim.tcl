@@ -7,8 +7,13 @@ namespace eval ::trim {
     variable lastCode 31
     variable nominalStep 0.25
     variable stopResidue 0.125
-    variable stepLow 0.2
-    variable stepHigh 0.3
+
+    # Step window
+    # A move from code 16 to 15 swaps the top trim bit for the four lower bits, so the measured step
+    # carries their mismatch (0.220 to 0.324 LSB over the dice of the 200-seed run). The window still
+    # rejects a dead, reversed, halved or doubled step.
+    variable stepLow 0.17
+    variable stepHigh 0.40
     variable rejectCarry 0.7
 }
 
@@ -99,7 +104,7 @@ proc ::trim::run {measure} {
     # Correct again with the measured step
     set step [expr {($dnl1 - $dnl0) / ($k1 - $centerCode)}]
     if {$step < $stepLow || $step > $stepHigh} {
-        Reject result [format "trim step %.3f LSB outside %.1f..%.1f LSB" $step $stepLow $stepHigh]
+        Reject result [format "trim step %.3f LSB outside %.2f..%.2f LSB" $step $stepLow $stepHigh]
     }
     set k2 [clamp [expr {$k1 - round($dnl1 / $step)}]]
     # A clamped code equal to k1 would only repeat the last reading, so it is not measured again.

@@ -147,6 +147,30 @@ test read-1 {readings parse, with ngspice's echo skipped} -body {
     list [lindex $entries 0 0] [lindex $entries 1 0] [lindex $entries 0 2]
 } -match approx -result {0.2 0.05 1023}
 
+# Bare prompt and scrolled echo in the form ngspice prints them with TERM unset
+test read-7 {a bare prompt and the scrolled tail of a sent command are skipped} -body {
+    set readings [headroom::parse_readings {
+        "ngspice 681 -> "
+        "<.a.m[vdsat] @m.a.m[id]"
+        "@m.a.m[vds] = 3.0000000000e-01"
+        "@m.a.m[vdsat] = 1.0000000000e-01"
+        "@m.a.m[id] = 3.2000000000e-05"
+        "ngspice 682 ->"
+        "@m.b.m[vds] = -2.5000000000e-01"
+        "@m.b.m[vdsat] = 2.0000000000e-01"
+        "@m.b.m[id] = 1.0000000000e-06"
+    } $pair]
+    lmap entry [headroom::margins $readings $pair 0] {lindex $entry 0}
+} -match approx -result {0.2 0.05}
+
+test read-8 {a scrolled line that ends no sent command fails} -body {
+    headroom::parse_readings {"ngspice 681 ->" "<.a.m[vdsat] @m.c.m[id]"} $pair
+} -returnCodes error -result {unparsed line "<.a.m[vdsat] @m.c.m[id]"}
+
+test read-9 {a prompt with a number but no arrow fails} -body {
+    headroom::parse_readings {"ngspice 681"} $pair
+} -returnCodes error -result {unparsed line "ngspice 681"}
+
 test read-2 {a garbled value fails} -body {
     headroom::parse_readings {"@m.a.m[vds] = nan"} $pair
 } -returnCodes error -result {garbled value in "@m.a.m[vds] = nan"}

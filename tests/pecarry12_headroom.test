@@ -97,20 +97,20 @@ set good {
 }
 
 test read-1 {bare prompts and scrolled echoes are skipped, the on switch is kept} -body {
-    set readings [pecarry12_headroom::parse_readings $good $pair]
+    set readings [headroom::parse_readings $good $pair]
     lmap entry [pecarry12_headroom::margins $readings $pair 1] {lrange $entry 0 1}
 } -result {{0.19999999999999998 {a (d g s)}} {0.15 {s (OUTP GP0 X0)}}}
 
 test read-2 {a garbled line fails} -body {
-    pecarry12_headroom::parse_readings [lreplace $good 3 3 {@m.a.m[vds] = 3.0e-0l}] $pair
+    headroom::parse_readings [lreplace $good 3 3 {@m.a.m[vds] = 3.0e-0l}] $pair
 } -returnCodes error -result {garbled value in "@m.a.m[vds] = 3.0e-0l"}
 
 test read-3 {an echo that ends no command fails} -body {
-    pecarry12_headroom::parse_readings [lreplace $good 1 1 {<.a.m[vdsat] @m.b.m[id]}] $pair
+    headroom::parse_readings [lreplace $good 1 1 {<.a.m[vdsat] @m.b.m[id]}] $pair
 } -returnCodes error -result {unparsed line "<.a.m[vdsat] @m.b.m[id]"}
 
 test read-4 {a switch pair conducting on its off side fails} -body {
-    set readings [pecarry12_headroom::parse_readings $good $pair]
+    set readings [headroom::parse_readings $good $pair]
     pecarry12_headroom::margins $readings $pair 0
 } -returnCodes error -result {switch pair of bit 0 at code 0 conducts on its off side}
 

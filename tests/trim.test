@@ -130,7 +130,7 @@ test reject-2 {die at +4.05 LSB is out of trim range} -body {
 test reject-3 {measured step of 0.15 LSB is rejected} -body {
     set result [trim_die {carry 1.3 step 0.15}]
     list {*}[summary $result] $applied [dict get $result reason]
-} -result {11 1 2 {16 11} {trim step 0.150 LSB outside 0.2..0.3 LSB}}
+} -result {11 1 2 {16 11} {trim step 0.150 LSB outside 0.17..0.40 LSB}}
 
 test reject-4 {final carry above 0.7 LSB is rejected} -body {
     set result [trim_die {carry -3.74 step 0.201}]

@@ -107,17 +107,54 @@ test span-3 {die at +3.95 LSB is inside the span} -body {
 test step-1 {step of 0.15 LSB is rejected after the first pass} -body {
     set result [trim_die {carry 1.3 step 0.15}]
     list {*}[summary $result] [dict get $result reason]
-} -result {REJECT_STEP 11 1 {16 11} {trim step 0.150 LSB outside 0.2..0.3 LSB}}
+} -result {REJECT_STEP 11 1 {16 11} {trim step 0.150 LSB outside 0.17..0.40 LSB}}
 
-test step-2 {step of 0.35 LSB is rejected after the first pass} -body {
+# A step of 0.35 LSB was rejected by the earlier 0.2 to 0.3 window. It lies inside 0.17 to 0.40,
+# and the second pass lands at code 12 with a carry of -0.1 LSB.
+test step-2 {step of 0.35 LSB is accepted and corrected in a second pass} -body {
     set result [trim_die {carry 1.3 step 0.35}]
-    list {*}[summary $result] [dict get $result reason]
-} -result {REJECT_STEP 11 1 {16 11} {trim step 0.350 LSB outside 0.2..0.3 LSB}}
+    list {*}[summary $result] [format %.4f [dict get $result dnl_trimmed]]
+} -result {PASS 12 0 {16 11 12} -0.1000}
 
 test step-3 {trim of the wrong sign is rejected as a step} -body {
     set result [trim_die {carry 1.3 step -0.25}]
     list {*}[summary $result] [dict get $result reason]
-} -result {REJECT_STEP 11 1 {16 11} {trim step -0.250 LSB outside 0.2..0.3 LSB}}
+} -result {REJECT_STEP 11 1 {16 11} {trim step -0.250 LSB outside 0.17..0.40 LSB}}
+
+test step-4 {step of 0.16 LSB, just below the window, is rejected} -body {
+    set result [trim_die {carry 1.3 step 0.16}]
+    list {*}[summary $result] [dict get $result reason]
+} -result {REJECT_STEP 11 1 {16 11} {trim step 0.160 LSB outside 0.17..0.40 LSB}}
+
+test step-5 {step of 0.41 LSB, just above the window, is rejected} -body {
+    set result [trim_die {carry 1.3 step 0.41}]
+    list {*}[summary $result] [dict get $result reason]
+} -result {REJECT_STEP 11 1 {16 11} {trim step 0.410 LSB outside 0.17..0.40 LSB}}
+
+test step-6 {step of 0.17 LSB, the window's lower end, is accepted} -body {
+    set result [trim_die {carry 1.3 step 0.17}]
+    list {*}[summary $result] [format %.4f [dict get $result dnl_trimmed]]
+} -result {PASS 8 0 {16 11 8} -0.0600}
+
+test step-7 {step of 0.40 LSB, the window's upper end, is accepted} -body {
+    set result [trim_die {carry 1.3 step 0.40}]
+    list {*}[summary $result] [format %.4f [dict get $result dnl_trimmed]]
+} -result {PASS 13 0 {16 11 13} 0.1000}
+
+test step-8 {step of 0.324 LSB, the widest of the 200-seed run, is accepted} -body {
+    set result [trim_die {carry 1.3 step 0.324}]
+    list {*}[summary $result] [format %.4f [dict get $result dnl_trimmed]]
+} -result {PASS 12 0 {16 11 12} 0.0040}
+
+test step-9 {halved step of 0.125 LSB is rejected} -body {
+    set result [trim_die {carry 1.3 step 0.125}]
+    list {*}[summary $result] [dict get $result reason]
+} -result {REJECT_STEP 11 1 {16 11} {trim step 0.125 LSB outside 0.17..0.40 LSB}}
+
+test step-10 {doubled step of 0.5 LSB is rejected} -body {
+    set result [trim_die {carry 1.3 step 0.5}]
+    list {*}[summary $result] [dict get $result reason]
+} -result {REJECT_STEP 11 1 {16 11} {trim step 0.500 LSB outside 0.17..0.40 LSB}}
 
 # Final carry
 test final-1 {die clamped at code 31 and left at -0.725 LSB is rejected} -body {

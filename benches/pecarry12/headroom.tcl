@@ -71,7 +71,7 @@ if {[catch {
             }
         }
         set lines [current_path::send [headroom::print_commands $devices]]
-        set readings [pecarry12_headroom::parse_readings $lines $devices]
+        set readings [headroom::parse_readings $lines $devices]
         set codeEntries [pecarry12_headroom::margins $readings $devices $code]
         lappend entries {*}$codeEntries
 
