@@ -40,7 +40,7 @@ rd9 DS9 DIN9 100
 
 .control
 set num_threads=1
-save v(OUTP) v(OUTN) v(VDD) v(xdac.xcore.xmsb.s_b9_1) v(xdac.X9)
+save v(OUTP) v(OUTN) v(VDD) v(IREF) v(xdac.xcore.xmsb.s_b9_1) v(xdac.X9)
 tran 20p 326n 0 100p
 let diff = v(OUTP) - v(OUTN)
 let source_vsd = v(VDD) - v(xdac.xcore.xmsb.s_b9_1)
@@ -89,6 +89,14 @@ let memory = (zero_high - zero_low)/abs(lsb)
 if zero_visits = 12
   echo memory_lsb = $&memory
 end
+
+* Read the reference pin and the current that reaches it
+* The 20 Mohm shunt takes part of the 10 uA, so full scale is given against what is left.
+meas tran iref_pin_v find v(IREF) at=314n
+let iref_in = 1e6 * (10e-6 - iref_pin_v / 20e6)
+echo iref_in_ua = $&iref_in
+let full_scale_ratio = full_scale / iref_in
+echo full_scale_per_iref = $&full_scale_ratio
 
 * Check bit 9 headroom at code 1023
 meas tran bit9_source_vsd_v find source_vsd at=314n

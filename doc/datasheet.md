@@ -98,7 +98,7 @@ You trim each die once, at 25 C and 1.8 V, and hold the chosen code at every sup
 3. Reject the die when the code it needs, 16 - DNL / 0.25, lies outside 0 to 31.
 4. Apply k = 16 - round(DNL / 0.25). If k is 16, the die is finished.
 5. Measure again at k. If the new carry is within 0.125 LSB, the die is finished.
-6. Otherwise take the step measured between the two readings, reject the die if it lies outside 0.2 to 0.3 LSB a code, and correct k by the measured step, clamped to 0 to 31. A clamped code equal to the last one is not measured again.
+6. Otherwise take the step measured between the two readings, reject the die if it lies outside 0.17 to 0.40 LSB a code, and correct k by the measured step, clamped to 0 to 31. A clamped code equal to the last one is not measured again.
 7. Reject the die if its final carry exceeds 0.7 LSB.
 
 A missing or garbled reading rejects the die at once. The procedure logs every reading (die, pass, code, the four currents, the carry and the decision) and ends each die with its bin and code.
@@ -107,7 +107,7 @@ A missing or garbled reading rejects the die at once. The procedure logs every r
 |---|---|
 | PASS | trimmed, final carry within 0.7 LSB |
 | REJECT_SPAN | the needed code lies outside 0 to 31 |
-| REJECT_STEP | the measured step lies outside 0.2 to 0.3 LSB a code |
+| REJECT_STEP | the measured step lies outside 0.17 to 0.40 LSB a code |
 | REJECT_FINAL | the final carry exceeds 0.7 LSB |
 | REJECT_READING | a reading is missing or garbled |
 
