@@ -27,6 +27,31 @@ proc read_text {path} {
     return $text
 }
 
+# Average a list of numbers
+proc mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Accept a prompt or ngspice's echo of one of the commands sent
+# A long command is echoed as its tail after "<", on the prompt line or below it.
+proc is_echo {line commands} {
+    if {![regexp {^(ngspice [0-9]+ ->\s*)?(<?)(.*)$} $line -> prompt scroll text]} {
+        return 0
+    }
+    if {$prompt eq "" && $scroll eq ""} {
+        return [expr {$line eq ""}]
+    }
+    if {$scroll eq ""} {
+        return [expr {$text eq "" || $text in $commands}]
+    }
+    foreach command $commands {
+        if {[string equal $text [string range $command end-[expr {[string length $text] - 1}] end]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # List the devices from the netlist, with schematics for the blocks it lacks
 if {[catch {
     set schematics [dict create]
@@ -47,6 +72,36 @@ foreach device $devices {
 }
 puts "headroom: [llength $devices] devices ([join [lmap {block count} $counts {string cat $block " " $count}] {, }])"
 
+# Find the A2 source nodes, reference and units
+# The reference cascodes drain onto TOP2 and the unit cascodes onto the bit nodes, so the two kinds
+# of source see different Vds. The offset is the mean Vds of the four reference sources less the
+# mean over the 31 unit sources, which weights each bit by its current as the output does.
+set referenceNodes {}
+set referenceNets {}
+set unitNodes {}
+foreach device $devices {
+    if {[dict get $device block] ne "pecarry_msb"} {
+        continue
+    }
+    if {![regexp {\((\S+) (\S+) (\S+)\)$} [dict get $device label] -> drain gate source]} {
+        fail "no terminals in \"[dict get $device label]\""
+    }
+    if {$gate ne "TOP2" || $source ne "VDD"} {
+        continue
+    }
+    regsub {\.[^.]+$} [dict get $device name] ".$drain" node
+    set node [string tolower $node]
+    if {[regexp -nocase {^s_ref[0-9]+$} $drain]} {
+        lappend referenceNodes $node
+        lappend referenceNets $drain
+    } elseif {[regexp -nocase {^s_b[0-9]+_[0-9]+$} $drain]} {
+        lappend unitNodes $node
+    }
+}
+if {[llength $referenceNodes] != 4 || [llength $unitNodes] != 31} {
+    fail "found [llength $referenceNodes] A2 reference and [llength $unitNodes] A2 unit sources, not 4 and 31"
+}
+
 # Start ngspice on the current path
 set deck [file join $::env(SIGNOFF_DIR) headroom.sp]
 current_path::write_deck $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) headroom
@@ -59,6 +114,7 @@ if {[catch {current_path::start $deck [file join $::env(SIGNOFF_DIR) headroom.lo
 set bitNodes [lmap bit [current_path::Bits] {string cat v(x $bit )}]
 set entries {}
 set offMargins {}
+set referenceOffsets {}
 puts "headroom: trim code 16 at $corner_temp C, $corner_vdd V"
 if {[catch {
     current_path::set_conditions $corner_vdd $corner_temp
@@ -88,6 +144,34 @@ if {[catch {
         set highest [tcl::mathfunc::max {*}[lmap bit [current_path::Bits] {dict get $nodes x$bit}]]
         set offMargin [expr {[dict get $nodes vh] - $highest}]
         lappend offMargins $offMargin
+
+        # Read the A2 source nodes
+        # Every unit conducts at both codes, so the offset is read at each and the larger is printed.
+        set sourceNodes [concat $referenceNodes $unitNodes]
+        set command "print [join [lmap node $sourceNodes {string cat v( $node )}]]"
+        set sources [dict create]
+        foreach line [current_path::send [list $command]] {
+            set line [string trim $line]
+            if {[is_echo $line [list $command "echo @@done"]]} {
+                continue
+            }
+            if {![regexp {^v\((\S+)\)\s*=\s*(\S+)$} $line -> node value] || ![headroom::finite $value]} {
+                error "unparsed source reading \"$line\" at code $code"
+            }
+            if {$node ni $sourceNodes || [dict exists $sources $node]} {
+                error "unexpected source reading \"$line\" at code $code"
+            }
+            dict set sources $node $value
+        }
+        if {[dict size $sources] != [llength $sourceNodes]} {
+            error "[dict size $sources] of [llength $sourceNodes] A2 source nodes read at code $code"
+        }
+        set referenceVds [expr {$corner_vdd - [mean [lmap node $referenceNodes {dict get $sources $node}]]}]
+        set unitVds [expr {$corner_vdd - [mean [lmap node $unitNodes {dict get $sources $node}]]}]
+        set offset [expr {($referenceVds - $unitVds) * 1e3}]
+        lappend referenceOffsets $offset
+        puts [format "headroom: code %d, A2 reference sources %.4f V, unit sources %.4f V, offset %+.2f mV" \
+            $code $referenceVds $unitVds $offset]
         current_path::send {{destroy all}}
 
         set worst [lindex [headroom::worst $codeEntries] 0]
@@ -106,12 +190,33 @@ if {[catch {
         puts "headroom: worst in $block [headroom::describe [lindex [headroom::worst $blockEntries] 0]]"
     }
     set ranking [headroom::worst $entries 8]
+
+    # Pick out the cascodes on the A2 reference sources, at both codes
+    set cascodeEntries {}
+    foreach entry $entries {
+        if {[lindex $entry 6] eq "pecarry_msb" && [regexp {\((\S+) (\S+) (\S+)\)$} [lindex $entry 1] -> drain gate source]
+                && $gate ne "TOP2" && ($source in $referenceNets || $drain in $referenceNets)} {
+            lappend cascodeEntries $entry
+        }
+    }
+    if {[llength $cascodeEntries] != 2 * [llength $referenceNets]} {
+        error "[llength $cascodeEntries] readings of the A2 reference cascodes at codes 0 and 1023, not [expr {2 * [llength $referenceNets]}]"
+    }
+    set referenceCascode [lindex [headroom::worst $cascodeEntries] 0]
 } message]} {
     fail $message
 }
+puts "headroom: worst A2 reference cascode [headroom::describe $referenceCascode]"
 puts "headroom: worst [headroom::describe [lindex $ranking 0]]"
 foreach entry [lrange $ranking 1 end] {
     puts "headroom: next [headroom::describe $entry]"
 }
 puts [format "headroom_v = %.4f" [lindex $ranking 0 0]]
 puts [format "vh_over_bits_v = %.4f" [tcl::mathfunc::min {*}$offMargins]]
+set offset [lindex $referenceOffsets 0]
+foreach other $referenceOffsets {
+    if {abs($other) > abs($offset)} {
+        set offset $other
+    }
+}
+puts [format "a2_reference_vds_offset_mv = %.2f" $offset]

@@ -130,6 +130,23 @@ The first per-bit model took each bit's delay from the 20 and 80 % crossings of 
 
 After the headroom repair, `make trim-seeds` passed 199 of its 200 dice. Seed 1 read +0.140 LSB1 at code 16 and -0.184 LSB1 at code 15, so the second pass measured a step of 0.324 LSB1 a code and rejected the die, although both readings lay well inside the 0.7 LSB row. The measured step now runs from 0.220 to 0.324 LSB1 over the 130 dice that took a pass, against 0.236 to 0.295 before, after the trim cascodes were widened and VBPC moved to a resistor drop below VBP1. The step from code 16 to 15 swaps the four A1 units of the top trim bit for the nine A1-sized devices of the four lower bits, so it carries their mismatch. How much of the wider spread each change caused was not separated. The 0.2 to 0.3 window was left as it is, so the die stays a listed miss on the Production trim page.
 
+## A2 reference sources away from the units' Vds
+
+The lengthened A2 reference cascodes left the reference sources 10 to 18 mV of Vds away from the A2 unit sources. The reference cascodes drain onto TOP2, one source Vsg below VDD, and the unit cascodes onto the bit nodes, so the two kinds of cascode work at different Vds, and each source node sits one cascode Vgs above VBPC. The headroom bench now prints the mean Vds of the four reference sources less the mean over the 31 unit sources (a2_reference_vds_offset_mv), and the worst reference cascode's margin. With the cascodes of commit a3ff893 it read +4.33 mV at tt, +18.25 mV at ss_cold, -9.61 mV at ff_hot, +17.97 mV at ss_cold_low and +3.50 mV at ff, 1.62 V and 110 C (`signoff sim signoff/pecarry.toml headroom`).
+
+Scratch operating points of the current path showed that the offset moves with process, with supply through the unit cascodes' drain voltage, and with temperature, and that ss_cold and ff_hot lie at its two ends. Centred between those two, it spread over about 22 mV at L = 2 um, 24 mV at 1.8 and 2.2 um, 27 mV at 1.5 um and 29 to 31 mV at 3 and 5 um, and the centring W/L came out near 92 at every length. Fingers narrower than about 7 um widened the spread, and wider devices narrowed it only by moving it away from zero. The reference cascodes are now 184.8 um by 2 um in 24 fingers of 7.7 um. The headroom bench then reads -1.40 mV at tt, +10.92 mV at ss_cold, -11.20 mV at ff_hot, +10.37 mV at ss_cold_low and +1.87 mV at ff, 1.62 V and 110 C (working tree), so ss_cold and ff_hot stay about 1 mV outside +-10 mV, which no size tried reached. A loop holding a reference source node at a unit's would remove the offset, and none is built. The worst reference cascode keeps 0.135 V above Vdsat at ff_hot (0.120 V before). The part of the offset that the 25 C trim can't remove is its drift from 25 C and 1.8 V in the same process, and that fell from -6.3 to 0.0 mV in ff and from +5.9 to +1.8 mV in ss (the headroom bench with `--at temp=25 --at vdd=1.8`).
+
+The nominal die trims to code 16 at every corner, so its trimmed and untrimmed carries are equal. The linearity bench with no mismatch gives:
+
+| Corner | Carry at commit a3ff893 (LSB) | Carry in the working tree (LSB) |
+|---|---|---|
+| tt | -0.0162 | -0.0010 |
+| ss_cold | -0.0397 | -0.0245 |
+| ff_hot | +0.0414 | +0.0480 |
+| ss_cold_low | -0.0686 | -0.0409 |
+
+The reference sources now keep 0.0599 V above Vdsat at ff_hot instead of 0.0615 V. Outside CM12 the lowest margin over the corners is still the bit-5 source's 0.056 V at ff, 1.62 V and 110 C.
+
 ## Pecarry12 A2 unit longer than the models allow
 
 The A2 unit was first sized at 14.4 um by 23 um for 0.3 % at 4 uA, and ngspice stopped with "could not find a valid modelname". The binned lvt PMOS model ends at L = 20.2 um. The unit is now 12.5 um by 20 um (250 um2), at the same W/L and so the same gate line, and its sigma rises from about 0.3 % to about 0.35 %.
