@@ -32,26 +32,6 @@ proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Accept a prompt or ngspice's echo of one of the commands sent
-# A long command is echoed as its tail after "<", on the prompt line or below it.
-proc is_echo {line commands} {
-    if {![regexp {^(ngspice [0-9]+ ->\s*)?(<?)(.*)$} $line -> prompt scroll text]} {
-        return 0
-    }
-    if {$prompt eq "" && $scroll eq ""} {
-        return [expr {$line eq ""}]
-    }
-    if {$scroll eq ""} {
-        return [expr {$text eq "" || $text in $commands}]
-    }
-    foreach command $commands {
-        if {[string equal $text [string range $command end-[expr {[string length $text] - 1}] end]]} {
-            return 1
-        }
-    }
-    return 0
-}
-
 # List the devices from the netlist, with schematics for the blocks it lacks
 if {[catch {
     set schematics [dict create]
@@ -152,7 +132,7 @@ if {[catch {
         set sources [dict create]
         foreach line [current_path::send [list $command]] {
             set line [string trim $line]
-            if {[is_echo $line [list $command "echo @@done"]]} {
+            if {$line eq "" || [regexp {^ngspice [0-9]+ ->(\s|$)} $line] || [headroom::is_echo $line [list $command]]} {
                 continue
             }
             if {![regexp {^v\((\S+)\)\s*=\s*(\S+)$} $line -> node value] || ![headroom::finite $value]} {

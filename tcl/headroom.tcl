@@ -213,7 +213,7 @@ proc ::headroom::parse_readings {lines devices} {
     set readings [dict create]
     foreach line $lines {
         set line [string trim $line]
-        if {$line eq "" || [regexp {^ngspice [0-9]+ ->(\s|$)} $line] || [IsEcho $line $commands]} {
+        if {$line eq "" || [regexp {^ngspice [0-9]+ ->(\s|$)} $line] || [is_echo $line $commands]} {
             continue
         }
         if {![regexp {^@(\S+)\[(\w+)\]\s*=\s*(\S+)$} $line -> path quantity value]} {
@@ -245,7 +245,7 @@ proc ::headroom::parse_readings {lines devices} {
 }
 
 # Match the scrolled tail of a sent command
-proc ::headroom::IsEcho {line commands} {
+proc ::headroom::is_echo {line commands} {
     if {[string index $line 0] ne "<" || [string length $line] < 2} {
         return 0
     }
