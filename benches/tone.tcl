@@ -48,13 +48,16 @@ if {[catch {
     set tables [model::run $params 16 $directory $samples $cycles $warmup]
     set modelRecord [spectrum::read_record [dict get $tables tone] $samples]
     lassign [finite_sfdr model [spectrum::sfdr $modelRecord $signalBin]] modelSfdr modelSpur
+
+    # Build the static record of the kept codes from the bit weights of the same die
+    set codes [tone::codes $samples $cycles $warmup]
+    set staticRecord [tone::static_record [lrange $codes $warmup end] [tone::read_weights $params]]
 } message]} {
     fail $message
 }
 puts [format "tone: model %.2f dBc" $modelSfdr]
 
 # Play the same codes on the transistors
-set codes [tone::codes $samples $cycles $warmup]
 set deck [file join $directory tone.sp]
 set wave [file join $directory tone_wave.txt]
 puts [format "tone: transistor deck of %d codes over %.0f ns" [llength $codes] [expr {[tone::stop_time [llength $codes]] * 1e9}]]
@@ -69,11 +72,27 @@ if {[catch {
     set record [tone::record $wave $vdd [llength $codes] $warmup $samples]
     tone::write_record [file join $directory tone_transistor.txt] $record
     lassign [finite_sfdr transistor [spectrum::sfdr $record $signalBin]] sfdr spur
+
+    # Fit the static record to the transistor record and take the spur of what is left
+    # The static record carries a least-squares gain and offset onto the transistor record's uA,
+    # which leaves its SFDR as it was and keeps scale and offset out of the residue.
+    lassign [spectrum::dynamic_spur $record $staticRecord $signalBin] dynamicSpur dynamicBin gain offset
+    if {![string is double -strict $dynamicSpur] || abs($dynamicSpur) == Inf} {
+        error "dynamic spur \"$dynamicSpur\" is not a finite number"
+    }
+    set scaled [lmap value $staticRecord {expr {$gain * $value + $offset}}]
+    tone::write_record [file join $directory tone_static.txt] $scaled
+    lassign [finite_sfdr static [spectrum::sfdr $scaled $signalBin]] staticSfdr staticSpur
 } message]} {
     fail $message
 }
 
-puts [format "tone: largest spur in bin %d on the transistors and in bin %d on the model" $spur $modelSpur]
+puts [format "tone: largest spur in bin %d on the transistors, in bin %d on the model and in bin %d on the static record" \
+    $spur $modelSpur $staticSpur]
+puts [format "tone: static record fitted with gain %.6f and offset %.4f uA" $gain $offset]
+puts [format "tone: transistors less static record, largest spur in bin %d" $dynamicBin]
 puts [format "sfdr_transistor_dbc = %.2f" $sfdr]
 puts [format "sfdr_model_dbc = %.2f" $modelSfdr]
 puts [format "sfdr_difference_db = %.2f" [expr {abs($modelSfdr - $sfdr)}]]
+puts [format "sfdr_static_dbc = %.2f" $staticSfdr]
+puts [format "dynamic_spur_dbc = %.2f" $dynamicSpur]

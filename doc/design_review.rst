@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, worked concrete cases through it by hand, and reported each fault with its failing case. The figures in the failing cases are those hand calculations from the kit's model parameters, not simulations. The table keeps every finding, the fix that the plan took and the test or run in this project that covers it. A second reading of the plan and the specification later added two verification cases (rows 12 and 13). Rows 14 to 21 come from the review of the first whole circuit, which worked from its netlists and from runs at the corners, at crossings and at scratch operating points. Their failing-case figures are from those runs. Rows 22 to 26 and 33 to 36 come from the review of the signed-off 10-bit macro, which worked from its netlists and waveforms at the four CI corners and at five crossings, and from whole-DAC tone runs against the model. Rows 27 to 32 of that review concern the drawn core's area, its table-driven drawing and the integrator's documents, and join the table with the drawing of the A2 array and the redrawn LSB core. Rows 37 to 43 come from the review of the plan of Pecarry12, the 12-bit version, which worked cases by hand and ran a Monte Carlo of the plan's own mismatch numbers through its four-trim procedure.
+The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, worked concrete cases through it by hand, and reported each fault with its failing case. The figures in the failing cases are those hand calculations from the kit's model parameters, not simulations. The table keeps every finding, the fix that the plan took and the test or run in this project that covers it. A second reading of the plan and the specification later added two verification cases (rows 12 and 13). Rows 14 to 21 come from the review of the first whole circuit, which worked from its netlists and from runs at the corners, at crossings and at scratch operating points. Their failing-case figures are from those runs. Rows 22 to 26 and 33 to 36 come from the review of the signed-off 10-bit macro, which worked from its netlists and waveforms at the four CI corners and at five crossings, and from whole-DAC tone runs against the model. Rows 27 to 32 of that review concern the drawn core's area, its table-driven drawing and the integrator's documents, and join the table with the drawing of the A2 array and the redrawn LSB core. Rows 37 to 43 come from the review of the plan of Pecarry12, the 12-bit version, which worked cases by hand and ran a Monte Carlo of the plan's own mismatch numbers through its four-trim procedure. Rows 44 to 53 come from runs of the repaired 10-bit at corners that no row ran, on a clean clone with an empty environment, and from a review of the proposed repairs.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 24
      - The A2 reference cascodes sat 26 mV inside triode at ff_hot (20 mV at ff, 1.62 V, 110 C) and the A1 reference cascodes 10 mV, which moved the unit-to-reference ratio by 0.17 %.
      - costs margin
-     - VBPC now hangs a resistor drop below the A1 gate line, so the cascode threshold tracks the source threshold over the corners. The A2 reference cascodes are longer (L 0.8 um) and the trim cascodes wider. Every source, sink and cascode outside the drawn core keeps at least 0.056 V above Vdsat at the four CI corners and at 1.62 V and 110 C in each process. CM12's M1 and M2 in the drawn core keep only -0.002 to 0.022 V, because M1's Vds is set by M1c in the drawing, so the headroom row is listed in signoff/pending until the core is redrawn.
+     - VBPC now hangs a resistor drop below the A1 gate line, so the cascode threshold tracks the source threshold over the corners. The A2 reference cascodes were made longer (L 0.8 um, and 2 um since row 51) and the trim cascodes wider. Every source, sink and cascode outside the drawn core keeps at least 0.056 V above Vdsat at the four CI corners and at 1.62 V and 110 C in each process. CM12's M1 and M2 in the drawn core keep only -0.002 to 0.022 V, because M1's Vds is set by M1c in the drawing, so the headroom row is listed in signoff/pending until the core is redrawn.
      - headroom at every corner, which names the worst device of each block
    * - 25
      - VSS was ideal in every bench. A 50 mV, 10 MHz sine on VSS in place of VDD gave 0.379 LSB at ss_cold_low, above the VDD case, because the switch gates' on level and CM12 sit on VSS.
@@ -197,3 +197,53 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
      - minor
      - The A1 unit is 0.75 um by 19 um (14.25 um2). The area budget is 0.12 mm2.
      - not built yet: the 12-bit cores are not drawn (pending keys pecarry12_lsb_layout and pecarry12_mid_layout)
+   * - 44
+     - On the tone bench's record (13 cycles in 128 samples, nominal die), ff_hot gave 66.73 dBc on the transistors against 70.92 on the model, and the agreement row ran at tt alone. The worst spur was the third harmonic, in quadrature with the signal. The static transfer agreed with the model, so the spur is dynamic: the transistors' record less the static record held it at -74.8 dBc at tt and -67.3 at ff_hot.
+     - costs margin, hidden by a tt-only row
+     - The tone bench prints the static record's SFDR and the dynamic spur, the dynamic_spur row holds it to -74 dBc, and the tone rows run at tt and ff_hot. The cause was found by experiment (Design notes, section "Dynamic spur from the bit nodes of the top bits") and bits 6 to 9 got 0.375 um switches (rows 49 and 50). The spur is now -76.06 dBc at tt but -68.98 dBc at ff_hot, so the row stands in signoff/pending.
+     - dynamic_spur, sfdr_transistors and sfdr_model_agreement at tt and ff_hot (dynamic_spur not met at ff_hot)
+   * - 45
+     - The production trim rejected seed 1 for a measured step of 0.324 LSB against the window 0.2 to 0.3, though its trimmed carry was 0.184 LSB.
+     - loses a good die
+     - The step window is 0.17 to 0.40 LSB (row 53).
+     - tests step-2 and step-4 to step-10 of tests/trim_procedure.test; `make trim-seeds` (Production trim page)
+   * - 46
+     - The lengthened A2 reference cascodes left the reference sources 10 to 18 mV of Vds away from the units, and the nominal carry at ss_cold_low moved from -0.030 to -0.069 LSB.
+     - costs margin
+     - The reference cascodes are 184.8 um by 2 um (row 51).
+     - the headroom bench prints a2_reference_vds_offset_mv at every corner it runs
+   * - 47
+     - With TERM unset, ngspice prints bare prompt lines and scrolled echoes of long commands, and the headroom bench stopped on them at every corner. CI stayed green only because the headroom row was pending.
+     - a check that fails on a fresh machine
+     - The shared headroom parser skips a bare prompt and an echo only when it ends a command that was sent, for both macros. The other readers of ngspice's output (the current-path session, the output and VH readings, the A2 source readings) match their own lines and were read for the same fault. CI runs with TERM unset.
+     - tests read-7 to read-9 of tests/headroom.test and read-1 of tests/pecarry12_headroom.test; the headroom row of .ci/run, which runs with TERM unset
+   * - 48
+     - Full scale spans 1004 to 1033 uA over the corners, and xmn4's 3.6 to 4.0 uA, which returns through the A1 reference, follows VBPC.
+     - minor
+     - No resize (row 52).
+     - full_scale at every corner
+   * - 49
+     - A standard-threshold switch keeps saturation hot but lifts the bit node from 0.781 to 1.313 V at -40 C, above the A2 source-cascode node.
+     - would block function and every carry row cold
+     - The switches stay lvt, with their well on the bit node.
+     - function and the carry rows at ss_cold and ss_cold_low; the headroom bench prints the bit nodes
+   * - 50
+     - A switch well on VDD saturates the switch at ff_hot but lifts the bit node 95 mV at -40 C, starving the VH replica at ss_cold_low and moving 44 fF of junction a side onto VDD.
+     - would block headroom
+     - Only bits 6 to 9 are longer, 0.375 um, which lifts the highest bit node at ss_cold_low from 0.781 to 0.808 V. Their drivers are 5 % larger so that no gate edge is slower. The glitch area at tt rose from 0.222 to 0.335 pV s.
+     - headroom (vh_over_bits_v), glitch, settling, memory, supply_ripple and vss_ripple at every corner
+   * - 51
+     - Resizing the A2 reference cascodes can't bring the reference sources within 3 mV of the units at every corner, because TOP2 less the bit node swings from +0.68 V (ff_hot) to -0.26 V (ss_cold_low).
+     - the proposed figure was out of reach
+     - 184.8 um by 2 um in 24 fingers gives -11.20 mV (ff_hot) to +10.92 mV (ss_cold), with 0.135 V of cascode margin at ff_hot. Lengths of 1.5 to 5 um and narrower fingers spread wider, so the 1 mV left outside +-10 mV stands in signoff/pending (key a2_reference_offset).
+     - a2_reference_vds_offset_mv of the headroom bench at every corner
+   * - 52
+     - Re-centring full scale at tt would tune the macro to the bench's reference leak, since the 20 Mohm shunt takes 44.7 nA at the 0.894 V pin.
+     - minor
+     - No resize. The function bench prints the pin voltage, the current that reaches IREF and full scale over that current, and the datasheet gives them at every corner.
+     - iref_pin_v, iref_in_ua and full_scale_per_iref of the function bench at every corner
+   * - 53
+     - A window of 0.1 to 0.4 would also accept a halved step, and 70 dBc on the transistors is out of reach on this record, whose ideal codes give 69.98 dBc.
+     - minor
+     - The window is 0.17 to 0.40 LSB, and dynamic linearity is judged against the static record (row 44).
+     - tests step-9 and step-10 of tests/trim_procedure.test (halved and doubled steps); dynamic_spur

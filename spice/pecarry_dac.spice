@@ -55,7 +55,8 @@ cwckb CKB VSS 40f
 * Bits 0 to 7 cross their switch gates ahead of bit 9, by the lead beside each driver (at tt, set
 * by pre). Their bit nodes recover more slowly after the hand-over, so their currents lag the gates
 * by that much more, and all ten currents then reach the outputs together. Bits 0 to 4 run at size 1
-* to keep their predrives short.
+* to keep their predrives short. The switches of bits 6 to 9 are 0.375 um long, so that they stay
+* saturated at ff_hot, and their drivers are 5 % larger to keep the gate edges of 0.35 um switches.
 
 * Bit 0
 xdrv0 VDD VSS VH Q0 QB0 GP0 GN0 pecarry_driver size=1 pre=2.2 $ 57 ps lead
@@ -82,20 +83,20 @@ xdrv5 VDD VSS VH Q5 QB5 GP5 GN5 pecarry_driver size=0.6 pre=1.5 $ 21 ps lead
 xsw5 X5 GP5 GN5 OUTP OUTN VSS pecarry_switch w=5
 
 * Bit 6
-xdrv6 VDD VSS VH Q6 QB6 GP6 GN6 pecarry_driver size=0.9 pre=1.45 $ 13 ps lead
-xsw6 X6 GP6 GN6 OUTP OUTN VSS pecarry_switch w=10
+xdrv6 VDD VSS VH Q6 QB6 GP6 GN6 pecarry_driver size=0.945 pre=1.45 $ 13 ps lead
+xsw6 X6 GP6 GN6 OUTP OUTN VSS pecarry_switch w=10 l=0.375
 
 * Bit 7
-xdrv7 VDD VSS VH Q7 QB7 GP7 GN7 pecarry_driver size=1.8 pre=1.25 $ 9 ps lead
-xsw7 X7 GP7 GN7 OUTP OUTN VSS pecarry_switch w=20
+xdrv7 VDD VSS VH Q7 QB7 GP7 GN7 pecarry_driver size=1.89 pre=1.25 $ 9 ps lead
+xsw7 X7 GP7 GN7 OUTP OUTN VSS pecarry_switch w=20 l=0.375
 
 * Bit 8
-xdrv8 VDD VSS VH Q8 QB8 GP8 GN8 pecarry_driver size=4
-xsw8 X8 GP8 GN8 OUTP OUTN VSS pecarry_switch w=40
+xdrv8 VDD VSS VH Q8 QB8 GP8 GN8 pecarry_driver size=4.2
+xsw8 X8 GP8 GN8 OUTP OUTN VSS pecarry_switch w=40 l=0.375
 
 * Bit 9
-xdrv9 VDD VSS VH Q9 QB9 GP9 GN9 pecarry_driver size=8
-xsw9 X9 GP9 GN9 OUTP OUTN VSS pecarry_switch w=80
+xdrv9 VDD VSS VH Q9 QB9 GP9 GN9 pecarry_driver size=8.4
+xsw9 X9 GP9 GN9 OUTP OUTN VSS pecarry_switch w=80 l=0.375
 .ends pecarry_steer
 
 .subckt pecarry_dac VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 T0 T1 T2 T3 T4 OUTP OUTN

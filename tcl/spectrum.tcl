@@ -160,3 +160,68 @@ proc ::spectrum::read_record {path length} {
     }
     return $samples
 }
+
+# Least-squares gain and offset that carry a reference record onto a record
+proc ::spectrum::fit_line {reference samples} {
+    set count [CheckRecord $samples]
+    if {[CheckRecord $reference] != $count} {
+        error "reference of [llength $reference] samples against a record of $count"
+    }
+    set referenceMean [expr {[tcl::mathop::+ {*}$reference] / double($count)}]
+    set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+    set covariance 0.0
+    set variance 0.0
+    foreach x $reference y $samples {
+        set covariance [expr {$covariance + ($x - $referenceMean) * ($y - $mean)}]
+        set variance [expr {$variance + ($x - $referenceMean) * ($x - $referenceMean)}]
+    }
+    if {!($variance > 0)} {
+        error "the reference record is flat"
+    }
+    set gain [expr {$covariance / $variance}]
+    return [list $gain [expr {$mean - $gain * $referenceMean}]]
+}
+
+# Largest spur of a residue in bins 1 to N/2, in dB against the signal of a record, and its bin
+# The signal bin is left out of the residue as well as DC. An exactly zero residue reads -Inf.
+proc ::spectrum::residue_spur {samples residue signal_bin} {
+    set count [CheckRecord $samples]
+    if {[CheckRecord $residue] != $count} {
+        error "residue of [llength $residue] samples against a record of $count"
+    }
+    set half [expr {$count / 2}]
+    if {![string is integer -strict $signal_bin] || $signal_bin < 1 || $signal_bin >= $half} {
+        error "signal bin \"$signal_bin\" outside 1..[expr {$half - 1}] for a record of $count samples"
+    }
+
+    set powers [power $samples]
+    set signal [lindex $powers $signal_bin]
+    if {!($signal > 1e-20 * [tcl::mathop::+ {*}$powers])} {
+        error "no signal in bin $signal_bin"
+    }
+
+    set spurBin 0
+    set spur -1.0
+    set bin 0
+    foreach binPower [power $residue] {
+        if {$bin > 0 && $bin != $signal_bin && $binPower > $spur} {
+            set spurBin $bin
+            set spur $binPower
+        }
+        incr bin
+    }
+    if {$spur == 0} {
+        return [list -Inf $spurBin]
+    }
+    return [list [expr {10.0 * log10($spur / $signal)}] $spurBin]
+}
+
+# Largest spur of a record less a reference fitted to it, with the fitted gain and offset
+# The reference takes the least-squares gain and offset onto the record first, so that a scale or
+# offset between the two leaves nothing in the residue but what differs in shape.
+proc ::spectrum::dynamic_spur {samples reference signal_bin} {
+    lassign [fit_line $reference $samples] gain offset
+    set residue [lmap y $samples x $reference {expr {$y - ($gain * $x + $offset)}}]
+    lassign [residue_spur $samples $residue $signal_bin] spur spurBin
+    return [list $spur $spurBin $gain $offset]
+}

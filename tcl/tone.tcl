@@ -299,6 +299,66 @@ proc ::tone::period_averages {times values edges first count} {
     return $averages
 }
 
+# Bit weights in uA, bit 0 first, from the bitN_ua lines of a model parameter file
+proc ::tone::read_weights {path} {
+    variable bits
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set weights [dict create]
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        if {![regexp {^bit([0-9]+)_ua$} [lindex $fields 0] -> bit]} {
+            continue
+        }
+        set bit [scan $bit %d]
+        if {[llength $fields] != 2 || $bit >= $bits} {
+            error "$path line $lineNumber: garbled line \"$line\""
+        }
+        if {[dict exists $weights $bit]} {
+            error "$path line $lineNumber: bit $bit given twice"
+        }
+        set value [lindex $fields 1]
+        if {![string is double -strict $value] || [catch {expr {double($value)}} number]
+                || abs($number) == Inf} {
+            error "$path line $lineNumber: weight \"$value\" is not a finite number"
+        }
+        dict set weights $bit $number
+    }
+    set list {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        if {![dict exists $weights $bit]} {
+            error "$path: no weight for bit $bit"
+        }
+        lappend list [dict get $weights $bit]
+    }
+    return $list
+}
+
+# Static output of each code, the sum of the weights of its set bits
+proc ::tone::static_record {codes weights} {
+    variable bits
+    if {[llength $weights] != $bits} {
+        error "[llength $weights] bit weights where $bits are needed"
+    }
+    set record {}
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
+            error "tone: code \"$code\" outside 0..[expr {(1 << $bits) - 1}]"
+        }
+        set sum 0.0
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            if {($code >> $bit) & 1} {
+                set sum [expr {$sum + [lindex $weights $bit]}]
+            }
+        }
+        lappend record $sum
+    }
+    return $record
+}
+
 # Write a record as "index value" lines
 proc ::tone::write_record {path samples} {
     set channel [open $path w]

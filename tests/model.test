@@ -303,7 +303,7 @@ test steer-1 {every switch pair is sensed on its own outputs} -body {
     list [llength [lsearch -all -regexp $lines {^vsp[0-9] OUTP[0-9] OUTP 0$}]] \
         [llength [lsearch -all -regexp $lines {pecarry_switch}]] \
         [llength [lsearch -all -regexp $lines {\mVSS\M}]] \
-        [regexp -line {^xsw9 X9 GP9 GN9 OUTP9 OUTN9 0 pecarry_switch w=\S+$} [join $lines \n]]
+        [regexp -line {^xsw9 X9 GP9 GN9 OUTP9 OUTN9 0 pecarry_switch w=\S+(?: l=\S+)?$} [join $lines \n]]
 } -result {10 10 0 1}
 
 cleanupTests

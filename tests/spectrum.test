@@ -156,6 +156,76 @@ test quantised-2 {the quantised tone spans every code} -body {
     list [tcl::mathfunc::min {*}$samples] [tcl::mathfunc::max {*}$samples]
 } -match approx -result {-511.5 511.5}
 
+# Fit of a reference record
+test fit-1 {gain and offset of a scaled and shifted copy} -body {
+    set reference [tone 128 {13 1.0 0.0 39 0.01 0.4}]
+    spectrum::fit_line $reference [lmap x $reference {expr {2.5 * $x - 0.75}}]
+} -match approx -result {2.5 -0.75}
+
+test fit-2 {a quadrature term leaves the fitted gain alone} -body {
+    set reference [tone 128 {13 1.0 0.0}]
+    set samples [tone 128 [list 13 1.0 0.0 13 0.2 [expr {$pi / 2}]] 3.0]
+    spectrum::fit_line $reference $samples
+} -match approx -result {1.0 3.0}
+
+test fit-3 {a flat reference fails} -body {
+    spectrum::fit_line [tone 8 {} 1.0] [tone 8 {1 1.0 0.0}]
+} -returnCodes error -result {the reference record is flat}
+
+test fit-4 {records of different lengths fail} -body {
+    spectrum::fit_line [tone 8 {1 1.0 0.0}] [tone 16 {1 1.0 0.0}]
+} -returnCodes error -result {reference of 8 samples against a record of 16}
+
+test fit-5 {a NaN in the reference fails} -body {
+    spectrum::fit_line [lreplace [tone 8 {1 1.0 0.0}] 2 2 NaN] [tone 8 {1 1.0 0.0}]
+} -returnCodes error -result {sample 2 "NaN" is not a finite number}
+
+# Spur of the residue against a reference
+# The record is a reference of another scale and offset plus a quadrature third harmonic, as the
+# bit-node charge of a switch near triode adds one.
+test dynamic-1 {a -70.00 dBc quadrature third harmonic over a scaled reference} -body {
+    set reference [tone 128 [list 13 500.0 0.0 39 [expr {500 * [below -75.0]}] 0.0]]
+    set samples [tone 128 [list 13 250.0 0.0 39 [expr {250 * [below -75.0]}] 0.0 \
+        39 [expr {250 * [below -70.0]}] [expr {$pi / 2}]] 12.0]
+    lassign [spectrum::dynamic_spur $samples $reference 13] spur bin gain offset
+    list $spur $bin $gain $offset
+} -match dB -result {-70.0 39 0.5 12.0}
+
+# The quadrature term raises the record's signal by 0.04 dB.
+test dynamic-2 {the signal bin of the residue is left out} -body {
+    set reference [tone 128 {13 1.0 0.0}]
+    set samples [tone 128 [list 13 1.0 0.0 13 [below -20.0] [expr {$pi / 2}] 5 [below -80.0] 0.0]]
+    lrange [spectrum::dynamic_spur $samples $reference 13] 0 1
+} -match dB -result {-80.04 5}
+
+test dynamic-3 {the spur is read against the record's signal, not the reference's} -body {
+    set reference [tone 128 {13 1.0 0.0}]
+    set samples [tone 128 [list 13 4.0 0.0 39 [expr {4 * [below -70.0]}] 0.0]]
+    lrange [spectrum::dynamic_spur $samples $reference 13] 0 1
+} -match dB -result {-70.0 39}
+
+test dynamic-4 {a residue of exactly zero reads -Inf} -body {
+    spectrum::residue_spur {1.0 0.0 -1.0 0.0} {0.0 0.0 0.0 0.0} 1
+} -result {-Inf 2}
+
+test dynamic-5 {a record without signal fails} -body {
+    spectrum::residue_spur [tone 8 {} 1.0] [tone 8 {2 1.0 0.0}] 1
+} -returnCodes error -result {no signal in bin 1}
+
+test dynamic-6 {a residue of another length fails} -body {
+    spectrum::residue_spur [tone 8 {1 1.0 0.0}] [tone 6 {1 1.0 0.0}] 1
+} -returnCodes error -result {residue of 6 samples against a record of 8}
+
+test dynamic-7 {a signal bin outside the record fails} -body {
+    spectrum::residue_spur [tone 8 {1 1.0 0.0}] [tone 8 {2 1.0 0.0}] 4
+} -returnCodes error -result {signal bin "4" outside 1..3 for a record of 8 samples}
+
+test dynamic-8 {an ideal 10-bit tone over its own static record leaves nothing} -body {
+    set samples [spectrum::read_record [file join $casesDirectory tone_quantised.txt] 1000]
+    lassign [spectrum::dynamic_spur $samples [lmap x $samples {expr {$x + 511.5}}] 99] spur
+    expr {$spur < -250}
+} -result 1
+
 # Signal bin
 test bin-1 {signal bin 0} -body {
     spectrum::sfdr [tone 1000 {99 1.0 0.0}] 0

@@ -301,6 +301,53 @@ test wave-7 {a spurious clock edge fails} -setup {
     removeFile glitch.txt
 } -returnCodes error -match glob -result {*glitch.txt: 9 rising clock edges where the deck makes 8}
 
+# Static record from bit weights
+set casesDirectory [file join $testDirectory cases]
+
+test weights-1 {bit weights come from the bitN_ua lines alone} -body {
+    tone::read_weights [file join $casesDirectory tone_model.params]
+} -match approx -result {1.0 2.001 4.002 8.003 16.004 32.005 64.006 128.007 256.008 512.009}
+
+test weights-2 {a missing bit fails} -body {
+    tone::read_weights [makeFile [join [lmap bit {0 1 2 3 4 5 6 7 9} {string cat bit $bit "_ua 1.0"}] \n] short.params]
+} -cleanup {
+    removeFile short.params
+} -returnCodes error -match glob -result {*short.params: no weight for bit 8}
+
+test weights-3 {a bit given twice fails} -body {
+    tone::read_weights [makeFile "bit0_ua 1.0\nbit1_ua 2.0\nbit0_ua 1.5\n" twice.params]
+} -cleanup {
+    removeFile twice.params
+} -returnCodes error -match glob -result {*twice.params line 3: bit 0 given twice}
+
+test weights-4 {a weight that is not a number fails} -body {
+    tone::read_weights [makeFile "bit0_ua 1.0\nbit1_ua nan\n" nan.params]
+} -cleanup {
+    removeFile nan.params
+} -returnCodes error -match glob -result {*nan.params line 2: weight "nan" is not a finite number}
+
+test weights-5 {a bit past 9 fails} -body {
+    tone::read_weights [makeFile "bit10_ua 1.0\n" wide.params]
+} -cleanup {
+    removeFile wide.params
+} -returnCodes error -match glob -result {*wide.params line 1: garbled line "bit10_ua 1.0"}
+
+test weights-6 {a missing file fails} -body {
+    tone::read_weights [file join $casesDirectory no_such.params]
+} -returnCodes error -match glob -result {couldn't open*no_such.params*}
+
+test static-1 {each code sums the weights of its set bits} -body {
+    tone::static_record {0 1 512 513 1023} [tone::read_weights [file join $casesDirectory tone_model.params]]
+} -match approx -result {0.0 1.0 512.009 513.009 1023.045}
+
+test static-2 {a code past 1023 fails} -body {
+    tone::static_record {0 1024} [lrepeat 10 1.0]
+} -returnCodes error -result {tone: code "1024" outside 0..1023}
+
+test static-3 {a short weight list fails} -body {
+    tone::static_record {0 1} [lrepeat 9 1.0]
+} -returnCodes error -result {9 bit weights where 10 are needed}
+
 # Records
 test write-1 {a record is written as index and value lines} -body {
     set path [file join [temporaryDirectory] record.txt]

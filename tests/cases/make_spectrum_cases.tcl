@@ -37,3 +37,16 @@ write_record tone_garbled.txt "Quantised tone with a non-numeric value at sample
 # Leave a file with no record at all
 close [open [file join $directory tone_empty.txt] w]
 puts "wrote tone_empty.txt (0 lines)"
+
+# Write model parameters in the layout of model::write_params
+# Bit b weighs 2^b uA plus b nA, so every sum of weights names its code.
+set channel [open [file join $directory tone_model.params] w]
+puts $channel "trim_step_ua 0.238080"
+for {set bit 0} {$bit < 10} {incr bit} {
+    puts $channel [format "bit%d_ua %.6f" $bit [expr {(1 << $bit) + 0.001 * $bit}]]
+    foreach {name value} {delay_ns 0.5 rise_ns 0.11 ring_fraction 0.026 ring_ns 0.39 tail_fraction -0.0019 tail_ns 1.69} {
+        puts $channel "bit${bit}_$name $value"
+    }
+}
+close $channel
+puts "wrote tone_model.params (71 lines)"
