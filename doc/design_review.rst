@@ -200,7 +200,7 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 44
      - On the tone bench's record (13 cycles in 128 samples, nominal die), ff_hot gave 66.73 dBc on the transistors against 70.92 on the model, and the agreement row ran at tt alone. The worst spur was the third harmonic, in quadrature with the signal. The static transfer agreed with the model, so the spur is dynamic: the transistors' record less the static record held it at -74.8 dBc at tt and -67.3 at ff_hot.
      - costs margin, hidden by a tt-only row
-     - The tone bench prints the static record's SFDR and the dynamic spur, the dynamic_spur row holds it to -74 dBc, and the tone rows run at tt and ff_hot. The cause was found by experiment (Design notes, section "Dynamic spur from the bit nodes of the top bits") and bits 6 to 9 got 0.375 um switches (rows 49 and 50). The spur is now -76.06 dBc at tt but -68.98 dBc at ff_hot, so the row stands in signoff/pending.
+     - The tone bench prints the static record's SFDR and the dynamic spur, the dynamic_spur row holds it to -74 dBc, and the tone rows run at tt and ff_hot. The cause was found by experiment (Design notes, section "Dynamic spur from the bit nodes of the top bits") and bits 6 to 9 got 0.375 um switches (rows 49 and 50). The spur is now -75.97 dBc at tt but -68.98 dBc at ff_hot (tone bench on commit 302d8e7), so the row stands in signoff/pending.
      - dynamic_spur, sfdr_transistors and sfdr_model_agreement at tt and ff_hot (dynamic_spur not met at ff_hot)
    * - 45
      - The production trim rejected seed 1 for a measured step of 0.324 LSB against the window 0.2 to 0.3, though its trimmed carry was 0.184 LSB.
@@ -235,7 +235,7 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 51
      - Resizing the A2 reference cascodes can't bring the reference sources within 3 mV of the units at every corner, because TOP2 less the bit node swings from +0.68 V (ff_hot) to -0.26 V (ss_cold_low).
      - the proposed figure was out of reach
-     - 184.8 um by 2 um in 24 fingers gives -11.20 mV (ff_hot) to +10.92 mV (ss_cold), with 0.135 V of cascode margin at ff_hot. Lengths of 1.5 to 5 um and narrower fingers spread wider, so the 1 mV left outside +-10 mV stands in signoff/pending (key a2_reference_offset).
+     - 184.8 um by 2 um in 24 fingers gives -11.20 mV (ff_hot) to +10.92 mV (ss_cold), with 0.135 V of cascode margin at ff_hot, and -10.21 to +12.09 mV once the switches of bits 6 to 9 were lengthened (headroom bench on commit 302d8e7). Lengths of 1.5 to 5 um and narrower fingers spread wider, so the 1 to 2 mV left outside +-10 mV stands in signoff/pending (key a2_reference_offset).
      - a2_reference_vds_offset_mv of the headroom bench at every corner
    * - 52
      - Re-centring full scale at tt would tune the macro to the bench's reference leak, since the 20 Mohm shunt takes 44.7 nA at the 0.894 V pin.

@@ -60,6 +60,19 @@ The figures below are the worst over the corners and mismatch seeds of each row,
 
 The stretch SFDR row of the model reads 61.69 to 77.64 dBc over its 30 runs, inside its limit. The headroom figure is set by CM12's M1 and M2 inside the drawn LSB core, and every source, sink and cascode outside it keeps at least 0.059 V at the four corners (the per-block lines of the headroom bench in the same run). The drawn core passes both DRC decks with no error and matches its schematic in LVS. Its area is 23,927 um2 (253.6 um by 94.35 um), the figure pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`, and a picture of it is kept in doc/. The crossings outside CI (low supply hot, and passives against transistors) are on the Crossings page in doc/, which `make crossings` writes. signoff/pending lists the headroom row, the drawn A2 array that is not built yet, and the open rows and parts of Pecarry12 (below). The datasheet in doc/ gives the pins, the operating conditions, these figures, the trim procedure, the area and the main plots.
 
+### Since that run
+
+The A2 reference cascodes are now 184.8 um by 2 um, the switches of bits 6 to 9 are 0.375 um long with 5 % larger drivers, and the trim accepts a measured step of 0.17 to 0.40 LSB. The tone bench now runs at tt and ff_hot and also judges the transistors against the static record of the same codes. The figures below come from single benches run alone on commit 302d8e7 (`signoff sim signoff/pecarry.toml BENCH --corner CORNER`), not from a CI run.
+
+| Figure | tt | ff_hot | Limit |
+|---|---|---|---|
+| Transistor SFDR (sfdr_transistors) | 70.73 dBc | 68.27 dBc | at least 60 dBc |
+| Model SFDR against the transistors' (sfdr_model_agreement) | 1.76 dB (model 68.97 dBc) | 2.53 dB (model 70.80 dBc) | at most 3.0 dB |
+| SFDR of the static record of the same codes | 70.00 dBc | 69.77 dBc | |
+| Dynamic spur, transistors less the static record (dynamic_spur) | -75.97 dBc | -68.98 dBc, missed | at most -74 dBc |
+
+The dynamic spur at ff_hot stands in signoff/pending with its cause and the attempts made. The A2 reference sources sit -10.21 mV (ff_hot), -0.33 mV (tt), +12.09 mV (ss_cold) and +11.47 mV (ss_cold_low) of Vds from the unit sources (a2_reference_vds_offset_mv of the headroom bench), which also stands in signoff/pending against its aim of 10 mV. Full scale was 1019.4, 1004.7, 1033.5 and 1006.1 uA at tt, ss_cold, ff_hot and ss_cold_low (function bench), and the datasheet gives it against the current that reaches IREF. `make trim-seeds` on the same commit passed all 200 dice, with every trimmed carry within 0.150 LSB.
+
 ## Pecarry12
 
 Pecarry12 is the 12-bit version of the macro, with the same supply, temperature range, IREF, clock and output loads. Full scale is 4095 x 0.25 uA = 1023.75 uA per side, so one LSB (LSB12) is 0.25 uA, or 50 uV differential. The bits split 4 + 4 + 4 over three arrays. Each array's unit current is the total of an always-on replica of the array below, copied by a cascoded NMOS mirror whose drains an OTA holds equal. TS trims the CS3 scale at the 255 to 256 carry, and T9, T10 and T11 trim the weights of bits 9, 10 and 11 at their carries, each under the cascode of one A3 unit of its bit. Every trim steps 0.25 LSB12 a code.

@@ -157,7 +157,7 @@ Scratch copies of the tone bench at ff_hot separated the causes. Adding a capaci
 
 Every 10 nm of length also lifts the bit nodes by about 10 mV at ss_cold_low, and they must stay within 30 mV of 0.78 V to keep the A2 cascodes and the VH replica in their headroom. Wider switches lower the bit node but raise its capacitance and its following, so they did worse, and switches three quarters as wide did about as well as longer ones for the same rise of the bit node (operating points and the charge estimate). The switches of bits 6 to 9 are now 0.375 um long, which puts them 7 to 8 mV inside saturation at ff_hot and lifts the highest bit node at ss_cold_low from 0.781 V to 0.808 V (headroom bench). Their 7 % larger gates slowed the switch gate edges by 2 to 3 % at tt, so the drivers of bits 6 to 9 are 5 % larger, and every gate edge of those bits is now as fast as before or faster at tt (scratch copy of the glitch bench that also measured the gates).
 
-The tone bench now gives a dynamic spur of -76.06 dBc at tt and -68.98 dBc at ff_hot, and SFDR of 70.64 and 68.27 dBc on the transistors against 68.99 and 70.79 dBc on the model. The ff_hot figure misses the -74 dBc of the dynamic_spur row. Even 0.5 um on bits 6 to 9 read only -73.05 dBc, with the bit nodes 0.125 V higher at ss_cold_low, so switch length alone can't meet the row within the bit-node limit. The glitch area rose from 0.222 to 0.335 pV s at tt (glitch bench).
+The tone bench now gives a dynamic spur of -76.06 dBc at tt and -68.98 dBc at ff_hot, and SFDR of 70.64 and 68.27 dBc on the transistors against 68.99 and 70.79 dBc on the model. The ff_hot figure misses the -74 dBc of the dynamic_spur row. Even 0.5 um on bits 6 to 9 read only -73.05 dBc, with the bit nodes 0.125 V higher at ss_cold_low, so switch length alone can't meet the row within the bit-node limit. The glitch area rose from 0.222 to 0.335 pV s at tt (glitch bench). With the A2 reference cascodes of the previous section as well, the tone bench on commit 302d8e7 gives -75.97 dBc at tt and -68.98 dBc at ff_hot, and the A2 reference offset moves by about +1 mV to -10.21 mV at ff_hot and +12.09 mV at ss_cold, because the longer switches lift the bit nodes under the unit cascodes (headroom bench).
 
 ## Pecarry12 A2 unit longer than the models allow
 

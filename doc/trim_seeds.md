@@ -2,7 +2,7 @@
 
 # Production trim over 200 seeds
 
-The production trim procedure (tcl/trim_procedure.tcl) ran on 200 mismatch seeds of the static current path at the tt corner. Each die was trimmed at 25 C and 1.8 V in a separate ngspice run. The LSB core is simulated from its extracted layout, because the configuration gives its layout, and every other block from its schematic. The seeds are 1 to 200, one for each signoff sample, and the runs were made on commit 7a09f15 with this command:
+The production trim procedure (tcl/trim_procedure.tcl) ran on 200 mismatch seeds of the static current path at the tt corner. Each die was trimmed at 25 C and 1.8 V in a separate ngspice run. The LSB core is simulated from its extracted layout, because the configuration gives its layout, and every other block from its schematic. The seeds are 1 to 200, one for each signoff sample, and the runs were made on commit 302d8e7 with this command:
 
     signoff sim benches/trim_seeds.toml trim_procedure --corner tt --samples 200 -j 3 --out build/trim_seeds
 
@@ -12,27 +12,23 @@ The configuration benches/trim_seeds.toml includes signoff/pecarry.toml and adds
 
 | Bin | Dice |
 |---|---|
-| PASS | 199 |
+| PASS | 200 |
 | REJECT_SPAN | 0 |
-| REJECT_STEP | 1 |
+| REJECT_STEP | 0 |
 | REJECT_FINAL | 0 |
 | REJECT_READING | 0 |
 
-Of the 199 dice that passed, 70 dice kept code 16, 125 dice needed one trim pass and 4 dice needed two. Their trim codes run from 13 to 20.
+Of the 200 dice that passed, 71 dice kept code 16, 125 dice needed one trim pass and 4 dice needed two. Their trim codes run from 12 to 20.
 
-The trim step measured between the first two readings ran from 0.220 to 0.324 LSB1 a code over the 130 dice that took a pass.
+The trim step measured between the first two readings ran from 0.220 to 0.324 LSB1 a code over the 129 dice that took a pass.
 
 ## Carry
 
 | Carry | Dice read | Worst | Seed of the worst | Above 0.5 LSB | Above 0.7 LSB |
 |---|---|---|---|---|---|
-| Untrimmed | 200 | 0.9012 LSB | 132 | 8 | 2 |
-| Trimmed | 200 | 0.1839 LSB | 1 | 0 | 0 |
+| Untrimmed | 200 | 0.9112 LSB | 132 | 8 | 2 |
+| Trimmed | 200 | 0.1501 LSB | 1 | 0 | 0 |
 
 ## Seeds rejected or above 0.7 LSB
 
-Each seed that was rejected, or whose trimmed carry exceeds 0.7 LSB, is listed with the code and carry of every pass.
-
-| Seed | Bin | Trim code | Untrimmed | Trimmed | Passes | Decision |
-|---|---|---|---|---|---|---|
-| 1 | REJECT_STEP | 15 | 0.1398 | 0.1839 | code 16 at +0.1398 LSB1, code 15 at -0.1839 LSB1 | reject (trim step 0.324 LSB outside 0.2..0.3 LSB) |
+No seed was rejected, and every trimmed carry is within 0.7 LSB.
