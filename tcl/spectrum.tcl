@@ -68,34 +68,40 @@ proc ::spectrum::power {samples} {
     return $powers
 }
 
-# Signal over the largest spur in bins 1 to N/2, in dB, and that spur's bin
-# DC is left out because the output carries an offset. The lowest bin wins a tie.
-proc ::spectrum::sfdr {samples signal_bin} {
+# Power of a record's bins and of its signal bin, refusing a signal at the rounding floor
+# Rounding leaves near -290 dB in every bin of a flat record, which would read as a random SFDR.
+proc ::spectrum::SignalPowers {samples signal_bin} {
     set count [CheckRecord $samples]
     set half [expr {$count / 2}]
     if {![string is integer -strict $signal_bin] || $signal_bin < 1 || $signal_bin >= $half} {
         error "signal bin \"$signal_bin\" outside 1..[expr {$half - 1}] for a record of $count samples"
     }
-
     set powers [power $samples]
     set signal [lindex $powers $signal_bin]
-
-    # Refuse a signal at the rounding floor
-    # Rounding leaves near -290 dB in every bin of a flat record, which would read as a random SFDR.
-    set total [tcl::mathop::+ {*}$powers]
-    if {!($signal > 1e-20 * $total)} {
+    if {!($signal > 1e-20 * [tcl::mathop::+ {*}$powers])} {
         error "no signal in bin $signal_bin"
     }
+    return [list $powers $signal]
+}
 
-    # Find the largest spur
+# Largest bin of 1 to N/2 but the signal bin, as power and bin
+# DC is left out because the output carries an offset. The lowest bin wins a tie.
+proc ::spectrum::LargestSpur {powers signal_bin} {
     set spurBin 0
     set spur -1.0
-    for {set bin 1} {$bin <= $half} {incr bin} {
+    for {set bin 1} {$bin < [llength $powers]} {incr bin} {
         if {$bin != $signal_bin && [lindex $powers $bin] > $spur} {
             set spurBin $bin
             set spur [lindex $powers $bin]
         }
     }
+    return [list $spur $spurBin]
+}
+
+# Signal over the largest spur in bins 1 to N/2, in dB, and that spur's bin
+proc ::spectrum::sfdr {samples signal_bin} {
+    lassign [SignalPowers $samples $signal_bin] powers signal
+    lassign [LargestSpur $powers $signal_bin] spur spurBin
 
     # Report an exactly clean record as Inf rather than fail on log10 of zero
     if {$spur == 0} {
@@ -189,27 +195,8 @@ proc ::spectrum::residue_spur {samples residue signal_bin} {
     if {[CheckRecord $residue] != $count} {
         error "residue of [llength $residue] samples against a record of $count"
     }
-    set half [expr {$count / 2}]
-    if {![string is integer -strict $signal_bin] || $signal_bin < 1 || $signal_bin >= $half} {
-        error "signal bin \"$signal_bin\" outside 1..[expr {$half - 1}] for a record of $count samples"
-    }
-
-    set powers [power $samples]
-    set signal [lindex $powers $signal_bin]
-    if {!($signal > 1e-20 * [tcl::mathop::+ {*}$powers])} {
-        error "no signal in bin $signal_bin"
-    }
-
-    set spurBin 0
-    set spur -1.0
-    set bin 0
-    foreach binPower [power $residue] {
-        if {$bin > 0 && $bin != $signal_bin && $binPower > $spur} {
-            set spurBin $bin
-            set spur $binPower
-        }
-        incr bin
-    }
+    lassign [SignalPowers $samples $signal_bin] powers signal
+    lassign [LargestSpur [power $residue] $signal_bin] spur spurBin
     if {$spur == 0} {
         return [list -Inf $spurBin]
     }
