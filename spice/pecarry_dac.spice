@@ -55,8 +55,8 @@ cwckb CKB VSS 40f
 * Bits 0 to 7 cross their switch gates ahead of bit 9, by the lead beside each driver (at tt, set
 * by pre). Their bit nodes recover more slowly after the hand-over, so their currents lag the gates
 * by that much more, and all ten currents then reach the outputs together. Bits 0 to 4 run at size 1
-* to keep their predrives short. The switches of bits 6 to 9 are 0.375 um long, so that they stay
-* saturated at ff_hot, and their drivers are 5 % larger to keep the gate edges of 0.35 um switches.
+* to keep their predrives short. Bits 6 to 9 have their switch wells on VW, so that their bit nodes
+* follow the outputs less at ff_hot.
 
 * Bit 0
 xdrv0 VDD VSS VH Q0 QB0 GP0 GN0 pecarry_driver size=1 pre=2.2 $ 57 ps lead
@@ -83,20 +83,28 @@ xdrv5 VDD VSS VH Q5 QB5 GP5 GN5 pecarry_driver size=0.6 pre=1.5 $ 21 ps lead
 xsw5 X5 GP5 GN5 OUTP OUTN VSS pecarry_switch w=5
 
 * Bit 6
-xdrv6 VDD VSS VH Q6 QB6 GP6 GN6 pecarry_driver size=0.945 pre=1.45 $ 13 ps lead
-xsw6 X6 GP6 GN6 OUTP OUTN VSS pecarry_switch w=10 l=0.375
+xdrv6 VDD VSS VH Q6 QB6 GP6 GN6 pecarry_driver size=0.9 pre=1.45 $ 13 ps lead
+xsw6 X6 GP6 GN6 OUTP OUTN VW VSS pecarry_switchw w=10
 
 * Bit 7
-xdrv7 VDD VSS VH Q7 QB7 GP7 GN7 pecarry_driver size=1.89 pre=1.25 $ 9 ps lead
-xsw7 X7 GP7 GN7 OUTP OUTN VSS pecarry_switch w=20 l=0.375
+xdrv7 VDD VSS VH Q7 QB7 GP7 GN7 pecarry_driver size=1.8 pre=1.25 $ 9 ps lead
+xsw7 X7 GP7 GN7 OUTP OUTN VW VSS pecarry_switchw w=20
 
 * Bit 8
-xdrv8 VDD VSS VH Q8 QB8 GP8 GN8 pecarry_driver size=4.2
-xsw8 X8 GP8 GN8 OUTP OUTN VSS pecarry_switch w=40 l=0.375
+xdrv8 VDD VSS VH Q8 QB8 GP8 GN8 pecarry_driver size=4
+xsw8 X8 GP8 GN8 OUTP OUTN VW VSS pecarry_switchw w=40
 
 * Bit 9
-xdrv9 VDD VSS VH Q9 QB9 GP9 GN9 pecarry_driver size=8.4
-xsw9 X9 GP9 GN9 OUTP OUTN VSS pecarry_switch w=80 l=0.375
+xdrv9 VDD VSS VH Q9 QB9 GP9 GN9 pecarry_driver size=8
+xsw9 X9 GP9 GN9 OUTP OUTN VW VSS pecarry_switchw w=80
+
+* Well bias of bits 6 to 9
+* VW is one lvt Vsg below VDD at about 1 uA: 0.80 V at ss_cold_low, where it meets the bit nodes, and
+* 1.45 V at ff_hot, about 0.9 V above them. No current flows into the wells, so the diode only needs to
+* outrun their leakage.
+xdw VW VW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 $ long and narrow, so that 1 uA sits near threshold
+xrw VW VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=140 $ about 800 kohm, 1 to 2 uA over the corners
+xcvw VW VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, takes the wells' share of each gate edge and of the supply ripple
 .ends pecarry_steer
 
 .subckt pecarry_dac VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 T0 T1 T2 T3 T4 OUTP OUTN

@@ -4,16 +4,16 @@
 
 * A2 reference, 4 units on the 128 uA of CM12
 * The reference cascodes drain onto TOP2, one source Vsg below VDD, so they run near triode at ff_hot
-* while the unit cascodes have the bit nodes below them. At L = 2 um and a W/L near 92 they keep 0.13 V
-* out of triode, and their sources stay within about 11 mV of the units' Vds over the corners.
+* while the unit cascodes have the bit nodes below them. At L = 2 um and a W/L of 90 they keep 0.13 V
+* out of triode, and their sources stay within 10 mV of the units' Vds over the corners.
 xs_ref1 s_ref1 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_ref1 TOP2 VBPC s_ref1 VDD sky130_fd_pr__pfet_01v8_lvt w=184.8 l=2 nf=24 ad=26.796 as=29.029 pd=191.76 ps=207.74 $ W/L 92 centres the source Vds on the units, 7.7 um fingers
+xc_ref1 TOP2 VBPC s_ref1 VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=2 nf=24 ad=26.100 as=28.275 pd=186.96 ps=202.54 $ W/L 90 centres the source Vds on the units, 7.5 um fingers
 xs_ref2 s_ref2 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_ref2 TOP2 VBPC s_ref2 VDD sky130_fd_pr__pfet_01v8_lvt w=184.8 l=2 nf=24 ad=26.796 as=29.029 pd=191.76 ps=207.74 $ W/L 92 centres the source Vds on the units, 7.7 um fingers
+xc_ref2 TOP2 VBPC s_ref2 VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=2 nf=24 ad=26.100 as=28.275 pd=186.96 ps=202.54 $ W/L 90 centres the source Vds on the units, 7.5 um fingers
 xs_ref3 s_ref3 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_ref3 TOP2 VBPC s_ref3 VDD sky130_fd_pr__pfet_01v8_lvt w=184.8 l=2 nf=24 ad=26.796 as=29.029 pd=191.76 ps=207.74 $ W/L 92 centres the source Vds on the units, 7.7 um fingers
+xc_ref3 TOP2 VBPC s_ref3 VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=2 nf=24 ad=26.100 as=28.275 pd=186.96 ps=202.54 $ W/L 90 centres the source Vds on the units, 7.5 um fingers
 xs_ref4 s_ref4 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA
-xc_ref4 TOP2 VBPC s_ref4 VDD sky130_fd_pr__pfet_01v8_lvt w=184.8 l=2 nf=24 ad=26.796 as=29.029 pd=191.76 ps=207.74 $ W/L 92 centres the source Vds on the units, 7.7 um fingers
+xc_ref4 TOP2 VBPC s_ref4 VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=2 nf=24 ad=26.100 as=28.275 pd=186.96 ps=202.54 $ W/L 90 centres the source Vds on the units, 7.5 um fingers
 
 * A2 bit 5, 1 unit(s)
 xs_b5_1 s_b5_1 TOP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 720 um2 for 0.2 % sigma at 32 uA

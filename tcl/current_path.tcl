@@ -2,7 +2,7 @@
 
 namespace eval ::current_path {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable blocks {pecarry_bias pecarry_lsb pecarry_trim pecarry_ota pecarry_msb pecarry_switch pecarry_driver}
+    variable blocks {pecarry_bias pecarry_lsb pecarry_trim pecarry_ota pecarry_msb pecarry_switch pecarry_switchw pecarry_driver}
     variable clockedBlocks [concat $blocks {pecarry_latch pecarry_clkbuf}]
     variable spice ""
     variable log ""
@@ -63,6 +63,7 @@ rn OUTN 0 100
     set qb [lmap bit [Bits] {string cat QB $bit}]
     set x [lmap bit [Bits] {string cat X $bit}]
     puts $out "xsteer VDD 0 VH $q $qb $x OUTP OUTN pecarry_steer"
+    puts $out ".nodeset v(xsteer.VW)={vdd-0.7}"
 
     # driver inputs at code 0
     puts $out "* Driver inputs"

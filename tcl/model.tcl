@@ -443,8 +443,8 @@ proc ::model::SensedSteer {} {
     set sensed {}
     foreach line $body {
         set fields [regexp -all -inline {\S+} $line]
-        if {[string match -nocase {x*} [lindex $fields 0]] && [lsearch -exact $fields pecarry_switch] == 7
-                && [regexp {^X([0-9]+)$} [lindex $fields 1] -> bit]} {
+        if {[string match -nocase {x*} [lindex $fields 0]] && ([lsearch -exact $fields pecarry_switch] == 7
+                || [lsearch -exact $fields pecarry_switchw] == 8) && [regexp {^X([0-9]+)$} [lindex $fields 1] -> bit]} {
             set line [join [lreplace $fields 4 5 OUTP$bit OUTN$bit] " "]
             lappend lines "vsp$bit OUTP$bit OUTP 0" "vsn$bit OUTN$bit OUTN 0"
             lappend sensed $bit

@@ -301,9 +301,10 @@ test pole-2 {a ramp lags by exactly one time constant} -body {
 test steer-1 {every switch pair is sensed on its own outputs} -body {
     set lines [split [model::SensedSteer] \n]
     list [llength [lsearch -all -regexp $lines {^vsp[0-9] OUTP[0-9] OUTP 0$}]] \
-        [llength [lsearch -all -regexp $lines {pecarry_switch}]] \
+        [llength [lsearch -all -regexp $lines {pecarry_switchw? }]] \
         [llength [lsearch -all -regexp $lines {\mVSS\M}]] \
-        [regexp -line {^xsw9 X9 GP9 GN9 OUTP9 OUTN9 0 pecarry_switch w=\S+(?: l=\S+)?$} [join $lines \n]]
-} -result {10 10 0 1}
+        [regexp -line {^xsw0 X0 GP0 GN0 OUTP0 OUTN0 0 pecarry_switch w=\S+$} [join $lines \n]] \
+        [regexp -line {^xsw9 X9 GP9 GN9 OUTP9 OUTN9 VW 0 pecarry_switchw w=\S+$} [join $lines \n]]
+} -result {10 10 0 1 1}
 
 cleanupTests
