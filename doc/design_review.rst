@@ -200,8 +200,8 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 44
      - On the tone bench's record (13 cycles in 128 samples, nominal die), ff_hot gave 66.73 dBc on the transistors against 70.92 on the model, and the agreement row ran at tt alone. The worst spur was the third harmonic, in quadrature with the signal. The static transfer agreed with the model, so the spur is dynamic: the transistors' record less the static record held it at -74.8 dBc at tt and -67.3 at ff_hot.
      - costs margin, hidden by a tt-only row
-     - The tone bench prints the static record's SFDR and the dynamic spur, the dynamic_spur row holds it to -74 dBc, and the tone rows run at tt and ff_hot. The cause was found by experiment (Design notes, section "Dynamic spur from the bit nodes of the top bits") and bits 6 to 9 got 0.375 um switches (rows 49 and 50). The spur is now -75.97 dBc at tt but -68.98 dBc at ff_hot (tone bench on commit 302d8e7), so the row stands in signoff/pending.
-     - dynamic_spur, sfdr_transistors and sfdr_model_agreement at tt and ff_hot (dynamic_spur not met at ff_hot)
+     - The tone bench prints the static record's SFDR and the dynamic spur, the dynamic_spur row holds it to -74 dBc, and the tone rows run at tt and ff_hot. The cause was found by experiment (Design notes, sections "Dynamic spur from the bit nodes of the top bits" and "Switch wells of the top bits on their own bias"). The 0.375 um switches of bits 6 to 9 left -68.98 dBc at ff_hot (tone bench on commit 302d8e7); their wells now sit on VW, one lvt Vsg below VDD, and the spur is -79.34 dBc at tt and -75.26 dBc at ff_hot (tone bench on commit 0ebe535, rows 49 and 50).
+     - dynamic_spur, sfdr_transistors and sfdr_model_agreement at tt and ff_hot
    * - 45
      - The production trim rejected seed 1 for a measured step of 0.324 LSB against the window 0.2 to 0.3, though its trimmed carry was 0.184 LSB.
      - loses a good die
@@ -210,7 +210,7 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 46
      - The lengthened A2 reference cascodes left the reference sources 10 to 18 mV of Vds away from the units, and the nominal carry at ss_cold_low moved from -0.030 to -0.069 LSB.
      - costs margin
-     - The reference cascodes are 184.8 um by 2 um (row 51).
+     - The reference cascodes are 180 um by 2 um (row 51).
      - the headroom bench prints a2_reference_vds_offset_mv at every corner it runs
    * - 47
      - With TERM unset, ngspice prints bare prompt lines and scrolled echoes of long commands, and the headroom bench stopped on them at every corner. CI stayed green only because the headroom row was pending.
@@ -225,17 +225,17 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 49
      - A standard-threshold switch keeps saturation hot but lifts the bit node from 0.781 to 1.313 V at -40 C, above the A2 source-cascode node.
      - would block function and every carry row cold
-     - The switches stay lvt, with their well on the bit node.
+     - The switches stay lvt. Bits 0 to 5 keep their well on the bit node, and bits 6 to 9 have theirs on VW, which meets the bit nodes at ss_cold_low (row 50).
      - function and the carry rows at ss_cold and ss_cold_low; the headroom bench prints the bit nodes
    * - 50
      - A switch well on VDD saturates the switch at ff_hot but lifts the bit node 95 mV at -40 C, starving the VH replica at ss_cold_low and moving 44 fF of junction a side onto VDD.
      - would block headroom
-     - Only bits 6 to 9 are longer, 0.375 um, which lifts the highest bit node at ss_cold_low from 0.781 to 0.808 V. Their drivers are 5 % larger so that no gate edge is slower. The glitch area at tt rose from 0.222 to 0.335 pV s.
+     - Switches of 0.375 um on bits 6 to 9 lifted the highest bit node at ss_cold_low from 0.781 to 0.808 V and still missed the dynamic spur at ff_hot, and sizing could not do better at that bit node (Design notes). Bits 6 to 9 now keep 0.35 um switches with their earlier drivers, and their wells sit on VW, one lvt Vsg below VDD: 0.77 V at ss_cold_low, where it meets the bit nodes, and 1.43 V at ff_hot. This departs from the well on the bit node for those four bits. The highest bit node at ss_cold_low is 0.782 V, VH sits at least 0.169 V above the bit nodes, and supply_ripple is 0.356 LSB at ss_cold_low. The glitch area is 0.080 to 0.136 pV s over the corners (single benches on commit 0ebe535).
      - headroom (vh_over_bits_v), glitch, settling, memory, supply_ripple and vss_ripple at every corner
    * - 51
      - Resizing the A2 reference cascodes can't bring the reference sources within 3 mV of the units at every corner, because TOP2 less the bit node swings from +0.68 V (ff_hot) to -0.26 V (ss_cold_low).
      - the proposed figure was out of reach
-     - 184.8 um by 2 um in 24 fingers gives -11.20 mV (ff_hot) to +10.92 mV (ss_cold), with 0.135 V of cascode margin at ff_hot, and -10.21 to +12.09 mV once the switches of bits 6 to 9 were lengthened (headroom bench on commit 302d8e7). Lengths of 1.5 to 5 um and narrower fingers spread wider, so the 1 to 2 mV left outside +-10 mV stands in signoff/pending (key a2_reference_offset).
+     - 184.8 um by 2 um in 24 fingers gave -11.20 mV (ff_hot) to +10.92 mV (ss_cold), and -10.21 to +12.09 mV with the 0.375 um switches (headroom bench on commit 302d8e7). With the switch wells of row 50 the spread narrowed, and 180 um by 2 um in 24 fingers gives -9.59 mV (ff_hot) to +9.73 mV (ss_cold), +2.84 mV at ff, 1.62 V and 110 C, with 0.135 V of cascode margin at ff_hot (headroom bench on commit 0ebe535). No loop is built.
      - a2_reference_vds_offset_mv of the headroom bench at every corner
    * - 52
      - Re-centring full scale at tt would tune the macro to the bench's reference leak, since the 20 Mohm shunt takes 44.7 nA at the 0.894 V pin.

@@ -13,7 +13,8 @@ The five LSBs come from array A1 of 1 uA units (CS1). The five MSBs come from ar
    D1, D2 -> [ota] -> VREG (M2c gate)                                |
    M2c pulls 128 uA -> TOP2, the A2 reference                        |
  [msb: A2 31 x 32 uA + reference + dummies]                          |
-   bit nodes X0..X9 -> [switch pairs, n-well on X] -> OUTP / OUTN    |
+   X0..X5 -> [switch pairs, n-well on X] -> OUTP / OUTN              |
+   X6..X9 -> [switch pairs, n-well on VW = VDD - Vsg] -> OUTP / OUTN |
  CLK -> [clkbuf] -> [latch] x10 <- D[9:0]                            |
                       +-> [driver] x10 (on level VSS, off level VH) <+
 ```
@@ -62,16 +63,16 @@ The stretch SFDR row of the model reads 61.69 to 77.64 dBc over its 30 runs, ins
 
 ### Since that run
 
-The A2 reference cascodes are now 184.8 um by 2 um, the switches of bits 6 to 9 are 0.375 um long with 5 % larger drivers, and the trim accepts a measured step of 0.17 to 0.40 LSB. The tone bench now runs at tt and ff_hot and also judges the transistors against the static record of the same codes. The figures below come from single benches run alone on commit 302d8e7 (`signoff sim signoff/pecarry.toml BENCH --corner CORNER`), not from a CI run.
+The A2 reference cascodes are now 180 um by 2 um, the switches of bits 6 to 9 (pecarry_switchw) have their wells on VW, one lvt Vsg below VDD, and the trim accepts a measured step of 0.17 to 0.40 LSB. The tone bench now runs at tt and ff_hot and also judges the transistors against the static record of the same codes. The figures below come from single benches run alone on commit 0ebe535 (`signoff sim signoff/pecarry.toml BENCH --corner CORNER`), not from a CI run.
 
 | Figure | tt | ff_hot | Limit |
 |---|---|---|---|
-| Transistor SFDR (sfdr_transistors) | 70.73 dBc | 68.27 dBc | at least 60 dBc |
-| Model SFDR against the transistors' (sfdr_model_agreement) | 1.76 dB (model 68.97 dBc) | 2.53 dB (model 70.80 dBc) | at most 3.0 dB |
-| SFDR of the static record of the same codes | 70.00 dBc | 69.77 dBc | |
-| Dynamic spur, transistors less the static record (dynamic_spur) | -75.97 dBc | -68.98 dBc, missed | at most -74 dBc |
+| Transistor SFDR (sfdr_transistors) | 70.64 dBc | 70.30 dBc | at least 60 dBc |
+| Model SFDR against the transistors' (sfdr_model_agreement) | 2.36 dB (model 68.28 dBc) | 0.20 dB (model 70.50 dBc) | at most 3.0 dB |
+| SFDR of the static record of the same codes | 70.01 dBc | 69.77 dBc | |
+| Dynamic spur, transistors less the static record (dynamic_spur) | -79.34 dBc | -75.26 dBc | at most -74 dBc |
 
-The dynamic spur at ff_hot stands in signoff/pending with its cause and the attempts made. The A2 reference sources sit -10.21 mV (ff_hot), -0.33 mV (tt), +12.09 mV (ss_cold) and +11.47 mV (ss_cold_low) of Vds from the unit sources (a2_reference_vds_offset_mv of the headroom bench), which also stands in signoff/pending against its aim of 10 mV. Full scale was 1019.4, 1004.7, 1033.5 and 1006.1 uA at tt, ss_cold, ff_hot and ss_cold_low (function bench), and the datasheet gives it against the current that reaches IREF. `make trim-seeds` on the same commit passed all 200 dice, with every trimmed carry within 0.150 LSB.
+The A2 reference sources sit -9.59 mV (ff_hot), -0.86 mV (tt), +9.73 mV (ss_cold), +9.06 mV (ss_cold_low) and +2.84 mV (ff, 1.62 V, 110 C) of Vds from the unit sources (a2_reference_vds_offset_mv of the headroom bench). Full scale was 1019.4, 1004.9, 1033.7 and 1006.4 uA at tt, ss_cold, ff_hot and ss_cold_low (function bench), and the datasheet gives it against the current that reaches IREF. The glitch area is 0.080 to 0.136 pV s over the four corners (glitch bench), and full-scale settling takes 1.43 ns at ss_cold_low (settling bench, 3.43 ns before the switch wells). `make trim-seeds` on the same commit passed all 200 dice, with every trimmed carry within 0.149 LSB.
 
 ## Pecarry12
 

@@ -13,7 +13,8 @@ The five LSBs come from array A1 of 1 uA units (CS1). The five MSBs come from ar
    D1, D2 -> [ota] -> VREG (M2c gate)                                |
    M2c pulls 128 uA -> TOP2, the A2 reference                        |
  [msb: A2 31 x 32 uA + reference + dummies]                          |
-   bit nodes X0..X9 -> [switch pairs, n-well on X] -> OUTP / OUTN    |
+   X0..X5 -> [switch pairs, n-well on X] -> OUTP / OUTN              |
+   X6..X9 -> [switch pairs, n-well on VW = VDD - Vsg] -> OUTP / OUTN |
  CLK -> [clkbuf] -> [latch] x10 <- D[9:0]                            |
                       +-> [driver] x10 (on level VSS, off level VH) <+
  pecarry_ctrl: code and trim registers -> D[9:0], T[4:0]
@@ -102,12 +103,12 @@ Full scale follows the current that reaches IREF, about 102.4 times it at tt. Th
 
 ### Dynamic linearity
 
-The tone bench also plays its codes through the static bit weights of the same die, fitted to the transistor record by a least-squares gain and offset. The ideal 10-bit codes give 69.98 dBc on this record, so the transistor SFDR is judged against that static record, and the largest spur of the transistor record less the static record is the dynamic spur. Its row (dynamic_spur, at most -74 dBc) is met at tt and missed at ff_hot, where the bit nodes of bits 6 to 9 follow the outputs through on switches near triode (see Limitations). The figures are from the tone bench run alone on commit 302d8e7.
+The tone bench also plays its codes through the static bit weights of the same die, fitted to the transistor record by a least-squares gain and offset. The ideal 10-bit codes give 69.98 dBc on this record, so the transistor SFDR is judged against that static record, and the largest spur of the transistor record less the static record is the dynamic spur. Its row (dynamic_spur, at most -74 dBc) is met at tt and ff_hot. The charge of the bit nodes of bits 6 to 9, which follow the outputs through the on switches, sets it; those switches have their wells on a line one lvt Vsg below VDD, which cuts the following at ff_hot. The figures are from the tone bench run alone on commit 0ebe535.
 
 | Corner | Transistor SFDR | Static record SFDR | Model SFDR | Dynamic spur |
 |---|---|---|---|---|
-| tt | 70.73 dBc | 70.00 dBc | 68.97 dBc | -75.97 dBc |
-| ff_hot | 68.27 dBc | 69.77 dBc | 70.80 dBc | -68.98 dBc |
+| tt | 70.64 dBc | 70.01 dBc | 68.28 dBc | -79.34 dBc |
+| ff_hot | 70.30 dBc | 69.77 dBc | 70.50 dBc | -75.26 dBc |
 
 ## Trim procedure
 
@@ -169,8 +170,6 @@ Only the LSB core is drawn and extracted. Every other block is simulated from it
 
 CM12's M1 and M2 in the drawn LSB core run close to triode, 0.012 V above Vdsat at tt and -0.002 V at ff_hot, so the headroom row of 50 mV is not met there and stands in signoff/pending. Every other source, sink and cascode of the current path keeps at least 50 mV at every corner.
 
-At ff_hot the dynamic spur of the tone is -68.98 dBc against the -74 dBc of its row, which stands in signoff/pending. The on switches of bits 6 to 9 run near triode there, so their bit nodes follow the outputs and trade charge with them. Their switches are 0.375 um long, and a longer switch that would meet the row lifts the bit nodes at ss_cold_low past the headroom of the A2 cascodes. The model lacks this spur, and its SFDR stays within 2.53 dB of the transistors' at ff_hot.
-
-The A2 reference sources sit -10.2 to +12.1 mV of Vds from the unit sources over the four corners (headroom bench on commit 302d8e7), against the aim of 10 mV. The part that the 25 C trim can't remove moves the trimmed carry by a few hundredths of an LSB.
+The A2 reference sources sit -9.6 to +9.7 mV of Vds from the unit sources over the four corners (headroom bench on commit 0ebe535). The part that the 25 C trim can't remove moves the trimmed carry by a few hundredths of an LSB. The model lacks the dynamic spur of the bit nodes; its SFDR stays within 2.36 dB of the transistors' at tt and 0.20 dB at ff_hot.
 
 The model has no feedthrough term. Before a large step the transistors' output moves the wrong way for about 0.1 ns, by about 6 % of a full-scale step (6.5 % in the step deck of tt seed 1 in the CI run of commit d3d6e1f), as the switch gates couple into the outputs. The 9.9 MHz SFDR of the stretch row comes from the model at every corner and seed, while the transistor SFDR is measured on the tone bench at tt on the nominal die alone. The glitch row runs without mismatch.

@@ -138,14 +138,16 @@ Scratch operating points of the current path showed that the offset moves with p
 
 The nominal die trims to code 16 at every corner, so its trimmed and untrimmed carries are equal. The linearity bench with no mismatch gives:
 
-| Corner | Carry at commit a3ff893 (LSB) | Carry with the 184.8 um cascodes (LSB) |
-|---|---|---|
-| tt | -0.0162 | -0.0010 |
-| ss_cold | -0.0397 | -0.0245 |
-| ff_hot | +0.0414 | +0.0480 |
-| ss_cold_low | -0.0686 | -0.0409 |
+| Corner | Carry at commit a3ff893 (LSB) | Carry with the 184.8 um cascodes (LSB) | Carry on commit 0ebe535 (LSB) |
+|---|---|---|---|
+| tt | -0.0162 | -0.0010 | -0.0091 |
+| ss_cold | -0.0397 | -0.0245 | -0.0227 |
+| ff_hot | +0.0414 | +0.0480 | +0.0381 |
+| ss_cold_low | -0.0686 | -0.0409 | -0.0364 |
 
 The reference sources now keep 0.0599 V above Vdsat at ff_hot instead of 0.0615 V. Outside CM12 the lowest margin over the corners is still the bit-5 source's 0.056 V at ff, 1.62 V and 110 C.
+
+The switch wells of the next section, with those switches back at 0.35 um, raise the highest bit node at ff_hot from 0.471 to 0.543 V and lower it at ss_cold from 0.808 to 0.784 V (headroom bench), which narrowed the spread to about 19 mV, and the reference cascodes were then narrowed to 180 um by 2 um in 24 fingers of 7.5 um to centre it. Beside 176 and 184.8 um, lengths of 1.75 and 2.5 um and fingers of 11.25 and 5 um at 180 um all spread wider. On commit 0ebe535 the headroom bench reads -0.86 mV at tt, +9.73 mV at ss_cold, -9.59 mV at ff_hot, +9.06 mV at ss_cold_low and +2.84 mV at ff, 1.62 V and 110 C, inside +-10 mV, and the worst reference cascode keeps 0.135 V above Vdsat at ff_hot. The reference sources keep 0.058 V at ff_hot, and the lowest source margin outside CM12 is bit 9's 0.053 V at ff, 1.62 V and 110 C. The last column of the table above is the linearity bench with no mismatch on that commit (`--samples 0`).
 
 ## Dynamic spur from the bit nodes of the top bits
 
@@ -157,7 +159,17 @@ Scratch copies of the tone bench at ff_hot separated the causes. Adding a capaci
 
 Every 10 nm of length also lifts the bit nodes by about 10 mV at ss_cold_low, and they must stay within 30 mV of 0.78 V to keep the A2 cascodes and the VH replica in their headroom. Wider switches lower the bit node but raise its capacitance and its following, so they did worse, and switches three quarters as wide did about as well as longer ones for the same rise of the bit node (operating points and the charge estimate). The switches of bits 6 to 9 are now 0.375 um long, which puts them 7 to 8 mV inside saturation at ff_hot and lifts the highest bit node at ss_cold_low from 0.781 V to 0.808 V (headroom bench). Their 7 % larger gates slowed the switch gate edges by 2 to 3 % at tt, so the drivers of bits 6 to 9 are 5 % larger, and every gate edge of those bits is now as fast as before or faster at tt (scratch copy of the glitch bench that also measured the gates).
 
-The tone bench now gives a dynamic spur of -76.06 dBc at tt and -68.98 dBc at ff_hot, and SFDR of 70.64 and 68.27 dBc on the transistors against 68.99 and 70.79 dBc on the model. The ff_hot figure misses the -74 dBc of the dynamic_spur row. Even 0.5 um on bits 6 to 9 read only -73.05 dBc, with the bit nodes 0.125 V higher at ss_cold_low, so switch length alone can't meet the row within the bit-node limit. The glitch area rose from 0.222 to 0.335 pV s at tt (glitch bench). With the A2 reference cascodes of the previous section as well, the tone bench on commit 302d8e7 gives -75.97 dBc at tt and -68.98 dBc at ff_hot, and the A2 reference offset moves by about +1 mV to -10.21 mV at ff_hot and +12.09 mV at ss_cold, because the longer switches lift the bit nodes under the unit cascodes (headroom bench).
+The tone bench now gives a dynamic spur of -76.06 dBc at tt and -68.98 dBc at ff_hot, and SFDR of 70.64 and 68.27 dBc on the transistors against 68.99 and 70.79 dBc on the model. The ff_hot figure misses the -74 dBc of the dynamic_spur row. Even 0.5 um on bits 6 to 9 read only -73.05 dBc, with the bit nodes 0.125 V higher at ss_cold_low, so switch length alone can't meet the row within the bit-node limit. The glitch area rose from 0.222 to 0.335 pV s at tt (glitch bench). With the A2 reference cascodes of the previous section as well, the tone bench on commit 302d8e7 gives -75.97 dBc at tt and -68.98 dBc at ff_hot, and the A2 reference offset moves by about +1 mV to -10.21 mV at ff_hot and +12.09 mV at ss_cold, because the longer switches lift the bit nodes under the unit cascodes (headroom bench). The next section replaces these switches.
+
+## Switch wells of the top bits on their own bias
+
+The 0.375 um switches of the previous section left the dynamic spur at -68.98 dBc at ff_hot. Operating points of one bit-9 pair (80 um, 512 uA from an ideal source, outputs held) showed why sizing could not close it. At ff_hot its bit node follows its output by 0.146 V/V at 0.375 um and 0.173 V/V at 0.35 um, and the node holds 0.51 pF of its own (0.245 pF of it the estimated n-well, which sits on the bit node), beside about 0.26 pF of cascode drains and wire. Along the sizes that keep the bit node at 0.81 V at ss_cold_low (60 to 120 um wide, 0.35 to 0.42 um long), the product of capacitance and following stayed within 103 to 128 fF, so width only traded one for the other. Raising the on switch's gate by 0.15 V cut the following to 0.096 V/V and by 0.3 V to 0.080, but it lifts the bit node as much wherever it is applied, and a rail for a separate on level would take 30 to 120 fC of gate charge on every edge of bits 6 to 8. Its ripple at twice the tone's frequency would move the bit node of every on bit together, about -69 dBc with 20 pF on the rail (estimate from the tone's code steps), so no such rail was built.
+
+A well above the source raises the threshold instead. With the pair's well held at 1.2 to 1.5 V at ff_hot the following fell to 0.103 to 0.095 V/V at 0.35 um, and the well's capacitance left the bit node. Cold, a well 20 mV above the bit node lifted it by 2.5 mV. One lvt PMOS diode from VDD at about 4 uA gives a voltage that does both, 0.77 V at ss_cold_low and 1.43 V at ff_hot (1.10 V at tt), so bits 6 to 9 now use pecarry_switchw, whose well is on that line (VW), at 0.35 um with their earlier drivers. VW is made in pecarry_steer by the diode, a 200 kohm resistor and 4 pF to VSS. The first cut ran the diode at 1 uA from 800 kohm, and the function bench at ss_cold then read 0.28 LSB of memory against the 0.1 LSB row (0.029 LSB before), with the worst code 0.18 LSB off: the weak diode let VW carry the code history. Without the 4 pF it read the same, and at 4 uA it read 0.017 LSB (scratch copies of the function bench). This departs from the plan's switch with its well on the bit node for these four bits only: at ss_cold_low VW meets the bit nodes, which is where rows 49 and 50 of the design review placed the limit, and the highest bit node there is 0.782 V (headroom bench), back below the 0.808 V of the 0.375 um switches. Bits 0 to 5 keep pecarry_switch.
+
+A .nodeset on VW, added first to the macro's bench file and to the model's step deck, left VW unsettled at the start of every transient, and the ripple bench at ss_cold_low then read 0.53 LSB instead of 0.35 (same circuit, with and without the nodeset). The nodeset stays only in the current path's operating-point deck, where the headroom bench needed it at ss_cold and where the operating point at tt is the same with and without it.
+
+On commit 0ebe535 the tone bench gives a dynamic spur of -79.34 dBc at tt and -75.26 dBc at ff_hot (was -75.97 and -68.98 on commit 302d8e7), and transistor SFDR of 70.64 and 70.30 dBc against 68.28 and 70.50 dBc on the model, 2.36 and 0.20 dB apart, so the model needs no new term. The glitch area is 0.115, 0.136, 0.088 and 0.080 pV s at tt, ss_cold, ff_hot and ss_cold_low (was 0.335 pV s at tt with the 0.375 um switches). Full-scale settling at ss_cold_low fell from 3.43 to 1.43 ns, since the bit nodes that recover after a step are smaller and follow less, and supply and ground ripple there are 0.356 and 0.351 LSB (single benches, `signoff sim signoff/pecarry.toml BENCH --corner CORNER`). The drivers of bits 6 to 9 are again 0.9, 1.8, 4 and 8, the sizes they had with these switch lengths, so no gate edge is slower than before the 0.375 um switches.
 
 ## Pecarry12 A2 unit longer than the models allow
 
