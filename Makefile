@@ -30,16 +30,10 @@ trim: layout
 test:
 	tclsh tests/all.tcl
 
-# The two macros run side by side, each into its own log, and the logs are then printed in turn, so
-# that each ends on its own verdict. A failure of either fails the target.
 check: test layout
 	$(SIGNOFF) run $(CORE_CONFIG)
-	@mkdir -p build/check
-	$(SIGNOFF) run $(CONFIG) > build/check/pecarry.log 2>&1 & first=$$!; \
-	$(SIGNOFF) run $(CONFIG12) > build/check/pecarry12.log 2>&1; second=$$?; \
-	wait $$first; first=$$?; \
-	cat build/check/pecarry.log build/check/pecarry12.log; \
-	test $$first -eq 0 && test $$second -eq 0
+	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG12)
 	@echo "Open items (signoff/pending):"
 	@test -f signoff/pending
 	@grep -v '^#' signoff/pending || echo "none"

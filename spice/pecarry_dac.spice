@@ -102,7 +102,7 @@ xsw9 X9 GP9 GN9 OUTP OUTN VW VSS pecarry_switchw w=80
 * VW is one lvt Vsg below VDD at about 4 uA: 0.77 V at ss_cold_low, where it meets the bit nodes, and
 * 1.43 V at ff_hot, about 0.9 V above them. No DC current flows into the wells, but at 1 uA the diode
 * was too weak: the function bench at ss_cold read 0.28 LSB of memory, against 0.017 LSB at 4 uA.
-xdw VW VW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 $ long, so that 4 uA sits near threshold
+xdw VW VW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, so that 4 uA sits near threshold
 xrw VW VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=35 $ about 200 kohm, 3.5 to 8 uA over the corners
 xcvw VW VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF to VSS, so that VW does not ride on VDD at the ripple bench's 10 MHz
 .ends pecarry_steer

@@ -165,7 +165,7 @@ The tone bench now gives a dynamic spur of -76.06 dBc at tt and -68.98 dBc at ff
 
 The 0.375 um switches of the previous section left the dynamic spur at -68.98 dBc at ff_hot. Operating points of one bit-9 pair (80 um, 512 uA from an ideal source, outputs held) showed why sizing could not close it. At ff_hot its bit node follows its output by 0.146 V/V at 0.375 um and 0.173 V/V at 0.35 um, and the node holds 0.51 pF of its own (0.245 pF of it the estimated n-well, which sits on the bit node), beside about 0.26 pF of cascode drains and wire. Along the sizes that keep the bit node at 0.81 V at ss_cold_low (60 to 120 um wide, 0.35 to 0.42 um long), the product of capacitance and following stayed within 103 to 128 fF, so width only traded one for the other. Raising the on switch's gate by 0.15 V cut the following to 0.096 V/V and by 0.3 V to 0.080, but it lifts the bit node as much wherever it is applied, and a rail for a separate on level would take 30 to 120 fC of gate charge on every edge of bits 6 to 8. Its ripple at twice the tone's frequency would move the bit node of every on bit together, about -69 dBc with 20 pF on the rail (estimate from the tone's code steps), so no such rail was built.
 
-A well above the source raises the threshold instead. With the pair's well held at 1.2 to 1.5 V at ff_hot the following fell to 0.103 to 0.095 V/V at 0.35 um, and the well's capacitance left the bit node. Cold, a well 20 mV above the bit node lifted it by 2.5 mV. One lvt PMOS diode from VDD at about 4 uA gives a voltage that does both, 0.77 V at ss_cold_low and 1.43 V at ff_hot (1.10 V at tt), so bits 6 to 9 now use pecarry_switchw, whose well is on that line (VW), at 0.35 um with their earlier drivers. VW is made in pecarry_steer by the diode, a 200 kohm resistor and 4 pF to VSS. The first cut ran the diode at 1 uA from 800 kohm, and the function bench at ss_cold then read 0.28 LSB of memory against the 0.1 LSB row (0.029 LSB before), with the worst code 0.18 LSB off: the weak diode let VW carry the code history. Without the 4 pF it read the same, and at 4 uA it read 0.017 LSB (scratch copies of the function bench). This departs from the plan's switch with its well on the bit node for these four bits only: at ss_cold_low VW meets the bit nodes, which is where rows 49 and 50 of the design review placed the limit, and the highest bit node there is 0.782 V (headroom bench), back below the 0.808 V of the 0.375 um switches. Bits 0 to 5 keep pecarry_switch.
+A well above the source raises the threshold instead. With the pair's well held at 1.2 to 1.5 V at ff_hot the following fell to 0.103 to 0.095 V/V at 0.35 um, and the well's capacitance left the bit node. Cold, a well 20 mV above the bit node lifted it by 2.5 mV. One lvt PMOS diode from VDD at about 4 uA gives a voltage that does both, 0.77 V at ss_cold_low and 1.43 V at ff_hot (1.10 V at tt; operating points of the diode and its resistor alone), so bits 6 to 9 now use pecarry_switchw, whose well is on that line (VW), at 0.35 um with their earlier drivers. VW is made in pecarry_steer by the diode, a 200 kohm resistor and 4 pF to VSS. The first cut ran the diode at 1 uA from 800 kohm, and the function bench at ss_cold then read 0.28 LSB of memory against the 0.1 LSB row (0.029 LSB before), with the worst code 0.18 LSB off: the weak diode let VW carry the code history. Without the 4 pF it read the same, and at 4 uA it read 0.017 LSB (scratch copies of the function bench). This departs from the plan's switch with its well on the bit node for these four bits only: at ss_cold_low VW meets the bit nodes, which is where rows 49 and 50 of the design review placed the limit, and the highest bit node there is 0.782 V (headroom bench), back below the 0.808 V of the 0.375 um switches. Bits 0 to 5 keep pecarry_switch.
 
 A .nodeset on VW, added first to the macro's bench file and to the model's step deck, left VW unsettled at the start of every transient, and the ripple bench at ss_cold_low then read 0.53 LSB instead of 0.35 (same circuit, with and without the nodeset). The nodeset stays only in the current path's operating-point deck, where the headroom bench needed it at ss_cold and where the operating point at tt is the same with and without it.
 
