@@ -83,16 +83,19 @@ $(CROSSING_LOGS)/%.log:
 	{ echo "\$$ $$run"; $$run -j 1 --out $(CROSSING_LOGS)/$* 2>&1; echo "exit $$?"; } > $@.part; \
 	mv $@.part $@
 
-# LSB core layout, drawn by its Magic script into build/layout
-# Magic's own messages go to build/pecarry_lsb_layout.log, and make prints the script's result line.
-LAYOUT_LOG := build/pecarry_lsb_layout.log
+# drawn cores, each by its Magic script into build/layout
+# Magic's own messages go to build/CORE_layout.log, and make prints each script's result line.
+CORES := pecarry_lsb
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
-	@mkdir -p build
-	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pecarry_lsb.tcl > $(LAYOUT_LOG) 2>&1 \
-		|| { echo "layout: Magic failed, see $(LAYOUT_LOG)"; exit 1; }
-	@grep -q '^pecarry_lsb: wrote ' $(LAYOUT_LOG) || { echo "layout: no GDS written, see $(LAYOUT_LOG)"; exit 1; }
-	@echo "layout: $$(grep '^pecarry_lsb: DRC errors' $(LAYOUT_LOG) | sed 's/^pecarry_lsb: //'), $$(grep '^pecarry_lsb: wrote' $(LAYOUT_LOG) | sed 's/^pecarry_lsb: //') (Magic's log in $(LAYOUT_LOG))"
+	@mkdir -p build/layout
+	@for core in $(CORES); do \
+		log=build/$${core}_layout.log; \
+		$(MAGIC) layout/$$core.tcl > $$log 2>&1 || { echo "layout: Magic failed on $$core, see $$log"; exit 1; }; \
+		grep -q "^$$core: wrote " $$log || { echo "layout: no GDS written for $$core, see $$log"; exit 1; }; \
+		echo "layout $$core: $$(grep "^$$core: DRC errors" $$log | sed "s/^$$core: //"), $$(grep "^$$core: wrote" $$log | sed "s/^$$core: //") (Magic's log in $$log)"; \
+	done
 
 # datasheet plots in doc/, from one linearity and one settling run at tt
 # signoff sim takes no single mismatch sample, so linearity runs two and the plots take sample 1.

@@ -3,10 +3,10 @@
 set top pecarry_lsb
 set out_dir build/layout
 
-# Start from an empty output folder, so that Magic reads back no old .mag
-file delete -force $out_dir
-file mkdir $out_dir
-cd $out_dir
+# Start from an empty folder of this core's cells, so that Magic reads back no old .mag
+file delete -force $out_dir/$top
+file mkdir $out_dir/$top
+cd $out_dir/$top
 drc off
 snap internal
 load $top -force
@@ -489,6 +489,6 @@ puts "pecarry_lsb: DRC errors $errors"
 # Write the cells and the GDS
 select top cell
 writeall force
-gds write $top.gds
+gds write ../$top.gds
 puts "pecarry_lsb: wrote $out_dir/$top.gds"
 quit -noprompt
