@@ -108,7 +108,7 @@ plots: layout
 	@mkdir -p $(PLOTS)
 	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 2 -j 2 --out $(PLOTS)/linearity | tee $(PLOTS)/linearity.log
 	$(SIGNOFF) sim $(CONFIG) settling --corner tt -j 1 --out $(PLOTS)/settling | tee $(PLOTS)/settling.log
-	tclsh tcl/plots.tcl $(PLOTS) build/layout/pecarry_lsb.gds doc
+	tclsh tcl/plots.tcl $(PLOTS) doc $(foreach core,$(CORES),build/layout/$(core).gds)
 
 # register logic: reset test, bench around the model, stock flow into build/flow
 LOGIC_LOGS    := build/logic

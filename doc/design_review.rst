@@ -145,13 +145,13 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 33
      - The SFDR row was judged on a model with one delay and one step response, bit 9's, for every bit. On a 10.16 MHz tone the transistors averaged over each clock period gave 65.96 dBc at tt against the model's 70.89.
      - the stretch row's figure was optimistic
-     - The model takes a delay and a rise for each bit from that bit's own switch current in a step of the whole current path, and every bit shares the ring and tail of the whole output. The tone bench plays the tone through the macro's real inputs on the nominal die at tt, and prints the transistors' SFDR beside the model's on the same codes. Rows hold the transistors to 60 dBc and the two within 3 dB. Before the glitch repair the bench gave 66.02 dBc against the per-bit model's 63.32 (the one-delay model read 70.78). In the CI run of commit d3d6e1f the transistors give 70.80 dBc and the model 69.18 dBc, 1.62 dB apart, and a scratch run of the same bench at ss_cold gave 71.12 against 68.69 dBc.
-     - sfdr_transistors and sfdr_model_agreement in the tone bench at tt
+     - The model takes a delay and a rise for each bit from that bit's own switch current in a step of the whole current path, and every bit shares the ring and tail of the whole output. The tone bench plays the tone through the macro's real inputs on the nominal die at tt and ff_hot, and prints the transistors' SFDR beside the model's on the same codes. Rows hold the transistors to 60 dBc and the two within 3 dB. Before the glitch repair the bench gave 66.02 dBc against the per-bit model's 63.32 (the one-delay model read 70.78). In the CI run of commit d3d6e1f the transistors give 70.80 dBc and the model 69.18 dBc, 1.62 dB apart, and a scratch run of the same bench at ss_cold gave 71.12 against 68.69 dBc.
+     - sfdr_transistors and sfdr_model_agreement in the tone bench at tt and ff_hot
    * - 34
      - The model's delay was short for every bit at ss_cold, because the slice deck's clock buffer drove one latch where the macro's drives ten.
      - costs model agreement
      - The step deck that the model's delays come from has the clock buffer and all ten latches, drivers and switch pairs of the macro.
-     - linearity at every corner (the model's parameters) and the tone bench at tt
+     - linearity at every corner (the model's parameters) and the tone bench at tt and ff_hot
    * - 35
      - A deck copied out of a linearity run and rerun by hand drew a different die, because ngspice ran without the run's start-up file (compatibility mode hsa).
      - a check that could silently run wrong

@@ -339,7 +339,7 @@ proc ::plots::settling {folder work output} {
         Settles in %.2f ns." $settle]
 }
 
-# Picture of the drawn LSB core
+# Picture of one drawn core, named after its GDS
 proc ::plots::layout {gds output} {
     variable layoutWidth
     global env
@@ -351,7 +351,7 @@ proc ::plots::layout {gds output} {
     }
     set renderer [file join $::scriptDirectory .. layout render_png.py]
     set layers [file join $env(PDK_ROOT) sky130A libs.tech klayout tech sky130A.lyp]
-    set png [file join $output pecarry_lsb_layout.png]
+    set png [file join $output [file rootname [file tail $gds]]_layout.png]
     if {[catch {exec $env(PYTHON_EXE) $renderer $gds $layers $png $layoutWidth 2>@1} message]} {
         error "layout picture failed: $message"
     }
@@ -359,15 +359,15 @@ proc ::plots::layout {gds output} {
         error "layout picture: unexpected output \"$message\""
     }
     puts "plots: $png, $cell $cellWidth um by $cellHeight um"
-    return "Layout of the LSB core $cell ($cellWidth um by $cellHeight um), every level shown."
+    return "Layout of the drawn core $cell ($cellWidth um by $cellHeight um), every level shown."
 }
 
 # Make every plot and its caption
 proc ::plots::main {arguments} {
-    if {[llength $arguments] != 3} {
-        error "usage: tclsh tcl/plots.tcl RUNS LAYOUT.gds OUTPUT"
+    if {[llength $arguments] < 3} {
+        error "usage: tclsh tcl/plots.tcl RUNS OUTPUT LAYOUT.gds ..."
     }
-    lassign $arguments runs gds output
+    set layouts [lassign $arguments runs output]
     file mkdir $output
 
     set linearityRun [run_folder $runs linearity]
@@ -392,8 +392,10 @@ proc ::plots::main {arguments} {
     lappend captions "pecarry_settling.png: $text Made by the settling bench at\
         [file tail $settlingRun] with [netlist_source $settlingRun]\
         (signoff sim, run folder $settlingRun) on $tree."
-    set text [layout $gds $output]
-    lappend captions "pecarry_lsb_layout.png: $text Drawn from $gds on $tree."
+    foreach gds $layouts {
+        set text [layout $gds $output]
+        lappend captions "[file rootname [file tail $gds]]_layout.png: $text Drawn from $gds on $tree."
+    }
 
     set path [file join $runs captions.txt]
     write_lines $path [lmap caption $captions {regsub -all {\s+} $caption " "}]

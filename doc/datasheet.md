@@ -90,17 +90,6 @@ The figures below are the worst over the corners and mismatch seeds of each row,
 
 The drawn LSB core passes both DRC decks with no error and matches its schematic in LVS (`signoff run signoff/pecarry_lsb.toml`, SIGNOFF PASS in the same CI run). The stretch rows are printed and gate nothing. The headroom row is missed only on CM12 inside the drawn core (see Limitations). Noise is not given, because ngspice has no periodic noise analysis.
 
-### Full scale and the reference current
-
-Full scale follows the current that reaches IREF, about 102.4 times it at tt. The benches feed IREF from an ideal 10 uA source with a 20 Mohm shunt and 0.5 pF to VSS, and the shunt takes 42 to 47 nA at the pin voltage, so the macro sees 9.953 to 9.958 uA. The table gives the pin voltage and full scale against that current at each corner, from the function bench run alone on commit 302d8e7 (`signoff sim signoff/pecarry.toml function`). If your reference has a finite output impedance, full scale moves with the pin voltage by the same ratio.
-
-| Corner | IREF pin | Current into IREF | Full scale | Full scale over IREF |
-|---|---|---|---|---|
-| tt | 0.895 V | 9.955 uA | 1019.4 uA | 102.4 |
-| ss_cold | 0.948 V | 9.953 uA | 1004.7 uA | 101.0 |
-| ff_hot | 0.839 V | 9.958 uA | 1033.5 uA | 103.8 |
-| ss_cold_low | 0.900 V | 9.955 uA | 1006.1 uA | 101.1 |
-
 ### Dynamic linearity
 
 The tone bench also plays its codes through the static bit weights of the same die, fitted to the transistor record by a least-squares gain and offset. The ideal 10-bit codes give 69.98 dBc on this record, so the transistor SFDR is judged against that static record, and the largest spur of the transistor record less the static record is the dynamic spur. Its row (dynamic_spur, at most -74 dBc) is met at tt and ff_hot. The charge of the bit nodes of bits 6 to 9, which follow the outputs through the on switches, sets it; those switches have their wells on a line one lvt Vsg below VDD, which cuts the following at ff_hot. The figures are from the tone bench run alone on commit 0ebe535.
@@ -134,15 +123,71 @@ A missing or garbled reading rejects the die at once. The procedure logs every r
 
 `make trim-seeds` runs the procedure on 200 fixed mismatch seeds at tt. On commit 302d8e7 every one of the 200 dice passed, 71 at code 16, 125 after one pass and 4 after two, with codes from 12 to 20. The untrimmed carry read at 25 C reached 0.911 LSB (seed 132), and every trimmed carry stayed within 0.150 LSB. The step measured by a second pass ran from 0.220 to 0.324 LSB1 a code over the 129 dice that took a pass. The window of 0.17 to 0.40 is no narrower, because a move from code 16 to 15 swaps the top trim bit for the four lower bits and so carries their mismatch, and it still rejects a dead, reversed, halved or doubled step. The Production trim page in doc/ keeps that run, with the bins and the readings of every die.
 
+## Trimming on a tester
+
+On a tester you run the same procedure with voltage readings. Load the outputs with 100 ohm from OUTP and from OUTN to VSS, hold each code, and read the differential voltage between OUTP and OUTN. That voltage over 200 ohm is the OUTP current less half of full scale, so the steps and the carry come out exactly as from the OUTP current, and you can pass the quotient to the procedure as its current. One LSB is 200 uV, and a reading needs a resolution of 25 uV to place the carry within 0.125 LSB.
+
+Codes reach the macro through pecarry_ctrl. Assert code_load with the code on code_in for one rising edge of clk, and the macro samples it on the rising edge that follows. Trim codes go the same way through trim_load and trim_in, and reach T0 to T4 on the next falling edge. The clock may stop once the code is sampled, because every latch of the macro holds its state with keepers. The power-up bench stops the clock after four edges and reads the output for 10 us after that.
+
+| Event | Wait before you read |
+|---|---|
+| New code on D | 1 us |
+| New trim code on T | 10 us |
+| Power-up, supply and IREF within their ranges | 10 us |
+
+A full-scale step settles to 0.5 LSB within 3.4 ns at every corner (settling bench), so the 1 us after a code change leaves a wide margin for the meter. No bench times a trim change. The trim current enters the CM12 input and moves CS2 through the equalising loop, which settles the whole bias within 4.4 us of power-up (startup bench), so 10 us is taken for a trim change too.
+
+pecarry_ctrl resets the trim to 16 with rst_n, and the macro keeps no code of its own. Store the chosen code in your own non-volatile memory, for example fuses beside the macro, and load it through trim_load after every reset.
+
 ## Model
 
 You can simulate the macro in a digital testbench with model/pecarry_dac.sv, a real-number SystemVerilog model with the ports of the macro and output currents in microamps. Code k of the trim adds (k - 16) times the trim step to every A2 unit. Each bit switches after a delay of its own, and its share of the output then settles through a rise of its own and a ring and a slow tail that every bit shares, each an exponential. A bit's delay is chosen so that its step leaves the same charge behind over a clock period as the transistors' do, because a small bit's current keeps a slow part after its fast onset while its bit node recovers. The parameters are read at time zero from a text file of name and value lines (the parameter PARAMS, or the plusarg +pecarry_params=FILE). The linearity bench writes such a file for every corner and mismatch sample. The ten bit weights and the trim step come from operating points of the current path. The delays and rises come from a 12.5 ns transient of the whole current path with the macro's clock buffer, ten latches, drivers and switch pairs and its output load, stepping from code 0 to 1023, in which each switch pair's own current is sensed and taken through the output pole of the load. The ring and tail come from the sum of those currents, that is the output itself. model/pecarry_tt.params holds the nominal die at tt and is written by `make model-params`. Use the file of the corner and seed you need from the linearity runs under build/signoff/pecarry/spec/linearity.
 
 The tone bench checks the model's dynamics against the transistors. It plays a full-scale 10.16 MHz tone (13 cycles in 128 samples after 10 samples of warm-up) through the macro's inputs on the nominal die at tt and ff_hot, averages the output over each clock period, and compares the SFDR with the model's on the same codes and parameters of the same die.
 
-## Area
+## Integration
 
-The drawn LSB core pecarry_lsb (A1, A11, the A1 reference, CM12 with its cascodes, the dummies and the gate-line capacitors) measures 253.6 um by 94.35 um, or 23,927 um2 (pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`). The rest of the macro is not drawn. From the device areas of the schematics, the A2 array needs about 40,000 um2, because its 40 sources (31 units, the 4-unit reference and 5 dummies) hold 720 um2 of gate each, 28,800 um2 in all, before diffusion, spacing and the gate-line capacitors over them. The switches, latches, drivers, clock buffer, bias, OTA and trim add about 6,000 um2. The macro is therefore estimated at about 0.07 mm2. This is an estimate, not a drawn figure.
+The macro is placed as one block on VDD and VSS, beside pecarry_ctrl in the digital domain. Two of its cores are drawn, and the rest of the macro is still schematic, so no LEF or footprint of the whole macro exists yet.
+
+| Part | Drawn size | Area | Contents |
+|---|---|---|---|
+| pecarry_lsb | @LSB_SIZE@ | @LSB_AREA@ | A1, A11, the A1 reference, CM12 with its cascodes, dummies and the VBP1 and VBPC capacitors |
+| pecarry_msb | @MSB_SIZE@ | @MSB_AREA@ | A2, the A2 reference, dummies and the TOP2 and VBPC capacitors |
+| the rest (estimate) | | about 6,000 um2 | switches, latches, drivers, clock buffer, bias, OTA, trim and the VW line, from the device areas of their schematics |
+
+The drawn areas are the figures pecarry_lsb.area_um2 and pecarry_msb.area_um2 of @AREA_RUN@. The whole macro is estimated at @MACRO_AREA@.
+
+### Pins of the drawn cores
+
+Positions are the centres of the pin labels in each core's own coordinates, in um.
+
+@PIN_TABLES@
+
+### Reference current
+
+IREF takes 10 uA from your reference into an NMOS diode, so the pin sits about 0.9 V above VSS. The benches feed it from an ideal 10 uA source with a 20 Mohm shunt and 0.5 pF to VSS, and the shunt takes 42 to 47 nA at the pin voltage. The table gives the pin voltage and full scale against the current that reaches IREF at each corner, from the function bench in @REF_RUN@. If your reference has a finite output impedance, full scale moves with the pin voltage by the same ratio.
+
+@REF_TABLE@
+
+Full scale follows IREF in proportion. The pin-load bench stepped IREF by 10 % either way at tt (`make integration`, @INTEG_RUN@) and read 918.3, 1019.5 and 1120.6 uA of full scale at 9, 10 and 11 uA, with the pin at 0.867, 0.894 and 0.921 V. Only the 10 uA point is held to the rows, and the full-scale row allows 972 to 1074 uA, so with the spread over the corners your reference must stay within about 3 % of 10 uA.
+
+### Power-up, clock and loads
+
+The power-up bench ramps VDD, IREF and the data inputs together from 0 V over 1 us, gives four clock edges from 1.005 us and then stops the clock low. Full scale is within 0.5 LSB of its final value @STARTUP@ after the ramp ends. No other order of the supply, the reference and the clock has been simulated. The clock may stop at either level, because every latch holds its state with keepers, and the output keeps the last sampled code.
+
+| Input | Load at tt | Source in the benches |
+|---|---|---|
+| CLK | @CLK@ fF | 100 ohm, 0.2 ns edges |
+| D0 to D9 | @D@ fF | 100 ohm, 0.2 ns edges |
+| T0 to T4 | @T@ fF | 100 ohm to VSS or VDD |
+
+The loads are the larger of the clock-low and clock-high readings at 10 MHz from the pin-load bench (`make integration`, @INTEG_RUN@).
+
+### Supply current
+
+The supply current with random codes at 100 MS/s is nearly constant, because the outputs always carry full scale between them. From the power bench at each corner (`make integration`, @INTEG_RUN@):
+
+@SUPPLY_TABLE@
 
 ## Plots
 
