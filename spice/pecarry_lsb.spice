@@ -174,95 +174,33 @@ xc_r31 TOP1 VBPC s_r31 VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64
 xs_r32 s_r32 VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ 31 um2 for 0.9 % sigma at 1 uA
 xc_r32 TOP1 VBPC s_r32 VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit cascode, small drain junction
 
-* Dummies: a ring around the array and a pair beside its centre
-xs_d1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d7 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d7 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d8 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d8 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d9 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d9 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d10 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d10 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d11 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d11 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d12 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d12 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d13 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d13 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d14 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d14 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d15 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d15 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d16 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d16 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d17 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d17 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d18 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d18 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d19 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d19 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d20 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d20 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d21 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d21 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d22 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d22 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d23 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d23 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d24 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d24 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d25 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d25 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d26 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d26 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d27 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d27 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d28 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d28 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d29 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d29 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d30 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d30 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d31 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d31 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d32 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d32 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d33 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d33 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d34 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d34 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d35 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d35 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d36 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d36 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d37 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d37 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d38 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d38 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d39 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d39 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d40 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d40 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d41 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d41 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xs_d42 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
-xc_d42 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, ring or centre pair
+* Dummies: the partner of bit 0 across the centre, and a cascode-sized stub at each end of every row
+xs_d1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, mirrors bit 0 across the centre
+xc_d1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ unit size, mirrors bit 0 across the centre
+xd_stub1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub7 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub8 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub9 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub10 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub11 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub12 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub13 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub14 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub15 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub16 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub17 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub18 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub19 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
+xd_stub20 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ cascode size, gives the row-end unit a neighbour
 
 * CM12 input, M1 with its cascode
 xm1 D1 TOP1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 um2 at a W/L of 8, so TOP1 stays near 0.68 V hot, 0.23 % ratio sigma
-xm1c TOP1 TOP1 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=2 ad=17.4 as=8.7 pd=121.16 ps=60.58 $ lvt and wide, holds D1 near M1's Vdsat, drawn as two 30 um fingers
+xm1c TOP1 TOP1 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=360 l=0.5 nf=12 ad=52.2 as=60.9 pd=363.48 ps=424.06 $ lvt, 360 um in twelve 30 um fingers, so its low Vgs leaves M1 over 50 mV above Vdsat
 
 * CM12 output, M2 as four M1 units
 xm2a D2 TOP1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ M1 unit
@@ -275,11 +213,85 @@ xm2cas TOP2 VREG D2 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=5 ad=34.8 as=
 xmd1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ M1 unit size, row end
 xmd2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ M1 unit size, row end
 
-* Gate line decoupling over the array
-xcbp1 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=10 $ keeps the A1 line on VDD under ripple, one of three over the row pairs
-xcbp2 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=10 $ keeps the A1 line on VDD under ripple, one of three over the row pairs
-xcbp3 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=10 $ keeps the A1 line on VDD under ripple, one of three over the row pairs
-xcbc1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=10 $ holds the cascode gates to VDD under ripple, one of three over the row pairs
-xcbc2 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=10 $ holds the cascode gates to VDD under ripple, one of three over the row pairs
-xcbc3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=10 $ holds the cascode gates to VDD under ripple, one of three over the row pairs
+* Gate line decoupling, one MIM cap over every unit, in bands of two rows
+xcbp1 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp2 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp3 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp4 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp5 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp6 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp7 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp8 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp9 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp10 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp11 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp12 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp13 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp14 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp15 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp16 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp17 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp18 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp19 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp20 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp21 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp22 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp23 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp24 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp25 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp26 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp27 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp28 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp29 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp30 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp31 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbp32 VBP1 VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the A1 line to VDD under ripple, one per unit in two bands
+xcbc1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc2 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc4 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc5 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc6 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc7 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc8 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc9 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc10 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc11 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc12 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc13 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc14 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc15 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc16 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc17 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc18 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc19 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc20 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc21 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc22 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc23 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc24 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc25 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc26 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc27 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc28 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc29 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc30 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc31 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc32 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc33 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc34 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc35 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc36 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc37 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc38 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc39 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc40 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc41 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc42 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc43 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc44 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc45 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc46 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc47 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
+xcbc48 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=14.6 l=2.33 $ holds the cascode gates to VDD under ripple, one per unit in three bands
 .ends pecarry_lsb
