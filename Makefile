@@ -97,6 +97,23 @@ layout:
 		echo "layout $$core: $$(grep "^$$core: DRC errors" $$log | sed "s/^$$core: //"), $$(grep "^$$core: wrote" $$log | sed "s/^$$core: //") (Magic's log in $$log)"; \
 	done
 
+# the same core drawn from another placement table into build/variant, outside the product
+# The script is copied with the table of VARIANT_TABLE in place of its own.
+VARIANT_TABLE ?= tests/cases/lsb_placement_reordered.txt
+
+.PHONY: layout-variant
+
+layout-variant:
+	@mkdir -p build/variant
+	@awk -v table=$(VARIANT_TABLE) ' \
+		/^set out_dir / { print "set out_dir build/variant"; next } \
+		/^set placement \{/ { print; while ((getline row < table) > 0) if (row !~ /^#/) print "    " row; skip = 1; next } \
+		skip && /^\}/ { skip = 0 } \
+		!skip { print }' layout/pecarry_lsb.tcl > build/variant/pecarry_lsb.tcl
+	@$(MAGIC) build/variant/pecarry_lsb.tcl > build/variant/layout.log 2>&1 || { echo "layout-variant: Magic failed, see build/variant/layout.log"; exit 1; }
+	@grep -q "^pecarry_lsb: wrote " build/variant/layout.log || { echo "layout-variant: no GDS written, see build/variant/layout.log"; exit 1; }
+	@echo "layout-variant from $(VARIANT_TABLE): $$(grep "^pecarry_lsb: DRC errors" build/variant/layout.log | sed "s/^pecarry_lsb: //"), $$(grep "^pecarry_lsb: wrote" build/variant/layout.log | sed "s/^pecarry_lsb: //")"
+
 # datasheet plots in doc/, from one linearity and one settling run at tt
 # signoff sim takes no single mismatch sample, so linearity runs two and the plots take sample 1.
 PLOTS := build/plots
