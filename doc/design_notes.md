@@ -190,3 +190,24 @@ The headroom bench rejected its operating point at ss_cold_low, because ngspice 
 ## Pecarry12 glitch bench voided itself at ss_cold_low
 
 The first full run of signoff/pecarry12.toml printed no glitch area at ss_cold_low, because the bench's validity check found a major-carry step outside 0.5 to 1.5 LSB12. The macro runs that bench at its zero trim codes, and the nominal die's untrimmed major carry is about -0.5 LSB12 at ss_cold_low (the linearity bench with no mismatch), so the real step sat on the edge of the window. The window is now 0.2 to 1.8 LSB12, which still rejects a dead, reversed or doubled step, and the bench gives 0.146 pV s at ss_cold_low.
+
+## CM12 headroom restored by a wider M1c
+
+The first drawing left CM12's M1 and M2 0.0119 V above Vdsat at tt and -0.0024 V at ff_hot (headroom bench on commit 13c97a8), for the reason given in the section on CM12 above. A scratch operating point of M1 with its cascoded diode at 32 uA showed that a wider M1c lowers its Vgs enough: at 360 um in twelve fingers of 30 um, M1 kept 0.076 V at tt, 0.077 V at ss and -40 C, 0.076 V at ff and 110 C and 0.060 V at ss and 110 C. M1c is drawn so in the redrawn core, folded beside M1 and M2. On commit 878368e the headroom bench gives the figures below, and the headroom row has left signoff/pending.
+
+| Corner | Worst device | Margin (V) | Worst device in the core | Margin (V) |
+|---|---|---|---|---|
+| tt | core M2 unit | 0.0758 | M2 unit | 0.0758 |
+| ss_cold | xbias.xmpg | 0.0598 | M2 unit | 0.0771 |
+| ff_hot | xmsb.xs_ref1 | 0.0580 | M2 unit | 0.0754 |
+| ss_cold_low | core M2 unit | 0.0770 | M2 unit | 0.0770 |
+
+## Gate pads of the multi-finger cascodes left apart
+
+The first LVS of the redrawn core found 12 lvt NMOS where the schematic has two, with TOP1, D1 and D2 on the source and drain of the extra ones (`signoff run signoff/pecarry_lsb.toml --only drawn`, scratch run). The generator gives every finger of M1c and M2c a gate contact of its own and does not join them, so only the fingers under the metal taken up to TOP1 and VREG had a gate. A metal1 bar now joins the pads of each cascode between its outer strips.
+
+## A1 gate line short of 250 times its capacitance to VSS
+
+The plan holds each gate line's capacitance to VDD at 250 times its capacitance to VSS. From the extracted netlist of commit 878368e, counting the MIM caps and the wiring to VDD only, VBPC has 3.575 pF of MIM and 0.449 pF of wiring against 13.6 fF to VSS, 295 times, and VBP1 has 2.383 pF and 0.604 pF against 92.2 fF, only 32 times. Most of VBP1's capacitance to VSS is the gate poly of its 79 sources, which Magic's extraction couples to the substrate even inside the n-well. A scratch extraction of one source alone in a tapped well gave 2.84 fF from its gate to the substrate beside 2.77 fF to the well, and still 1.20 fF with no gate contact at all. Moving VBP1 off the channel edge onto the source channel and shortening the source's gate contact to a fifth of its length took the figure only from 112 to 100 fF, and VBP1 has 92 fF on two of the five bands. Within the 2 to 6 pF that start-up allows, VBP1 can't reach 250 times this, which would take about 23 pF. Counting the about 25 pF of gate capacitance that the sources give the line to VDD, as the plan does, the ratio is about 300.
+
+VBP1 also couples 40.2 fF to TOP1 and 21.6 and 21.1 fF to X3 and X4. The likely path is the source's gate contact metal, which the generator draws along the whole 14 um gate even with the short contact, and which runs 0.2 um from the first track of each channel. The ripple bench at tt gives 0.2687 LSB against 0.2506 LSB on commit 13c97a8, with VBP1 swinging 0.62 mV instead of 0.44 mV (`signoff sim signoff/pecarry.toml ripple --corner tt`), well inside the 0.5 LSB row. Moving the first track of every channel 0.3 um further from the rows would add about 600 um2 to the core.
