@@ -472,8 +472,9 @@ foreach trunk [list $vbp1_trunk_x $vbpc_trunk_x] {
 
 # Decouple the gate lines with one MIM cap over every unit. A band of two
 # rows shares a net, with its bottom plates on one VDD sheet and its top
-# plates joined by a strap above the tap. Bands alternate VBP1 and VBPC.
-# The sheet stops at the gate lines, so that no VDD plate lies over a drain track.
+# plates joined by a strap above the tap. Bands alternate VBPC and VBP1.
+# The sheets stop 0.3 um short of the rows' channel edges, to keep the
+# fringe of a VDD plate off the drain tracks.
 puts "pecarry_lsb: placing the gate line capacitors"
 set probe_cap [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
 lassign [layer_box $probe_cap metal3] m3x0 m3y0 m3x1 m3y1
@@ -542,7 +543,6 @@ set bar_top [expr {$bottom + 2.0}]
 set diff_bottom [expr {$bar_top + 0.6}]
 set cm_y [expr {$diff_bottom + $cm_diff_half}]
 set diff_top [expr {$diff_bottom + 2 * $cm_diff_half}]
-set cm_pad [expr {$cm_y + [dict get $cm pad_contact]}]
 set gate_line_y [expr {$cm_y + [dict get $cm pad_metal] + 0.6}]
 set d1_line_y [expr {$gate_line_y + 0.9}]
 set d2_bus_y [expr {$d1_line_y + 1.2}]
