@@ -5,6 +5,7 @@ SHELL       := /bin/bash
 SIGNOFF     ?= signoff
 CONFIG      := signoff/pecarry.toml
 CORE_CONFIG := signoff/pecarry_lsb.toml
+MSB_CONFIG  := signoff/pecarry_msb.toml
 CONFIG12    := signoff/pecarry12.toml
 LOGS        := build/main
 
@@ -32,6 +33,7 @@ test:
 
 check: test layout
 	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(MSB_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CONFIG12)
 	@echo "Open items (signoff/pending):"
@@ -85,7 +87,7 @@ $(CROSSING_LOGS)/%.log:
 
 # drawn cores, each by its Magic script into build/layout
 # Magic's own messages go to build/CORE_layout.log, and make prints each script's result line.
-CORES := pecarry_lsb
+CORES := pecarry_lsb pecarry_msb
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
