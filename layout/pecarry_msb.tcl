@@ -44,7 +44,7 @@ set unit_caps {TOP2 26 TOP2 26 VBPC 4}
 
 # Set the pitches and track spacing (um)
 set column_pitch 13.6
-set row_pitch 66.6
+set row_pitch 67.8
 set track_pitch 0.6
 set track_half 0.16
 set trunk_pitch 0.7
@@ -263,14 +263,20 @@ set vbpc_top [expr {$cascode_y - $cascode_half - 0.115 - 0.145}]
 set vbpc_bottom [expr {$vbpc_top - 0.35}]
 set vbpc_y [expr {($vbpc_top + $vbpc_bottom) / 2.0}]
 
-# Set the row well and its channel; the tracks run below the well
+# Set the row well and its channel below it. The tracks run between two VSS
+# shields, because the VBPC line above and the TOP2 line below follow VDD and
+# would carry supply ripple onto the bit lines.
 set well_bottom [expr {$vbpc_bottom - 0.15}]
 set well_top [expr {$top2_top + 0.25}]
-proc track_y {r code} {
-    global well_bottom track_pitch track_half slot
-    return [expr {[row_y $r] + $well_bottom - 0.2 - $track_half - $slot($code) * $track_pitch}]
+proc channel_y {r position} {
+    global well_bottom track_pitch track_half
+    return [expr {[row_y $r] + $well_bottom - 0.2 - $track_half - $position * $track_pitch}]
 }
-set channel_bottom [expr {$well_bottom - 0.4 - 2 * $track_half - 4 * $track_pitch}]
+proc track_y {r code} {
+    global slot
+    return [channel_y $r [expr {$slot($code) + 1}]]
+}
+set channel_bottom [expr {$well_bottom - 0.4 - 2 * $track_half - 6 * $track_pitch}]
 if {$row_pitch + $channel_bottom < $well_top} {
     error "row pitch $row_pitch leaves no room for the channel"
 }
@@ -298,7 +304,7 @@ set vss_x [expr {$trunk_x0 + 4 * $trunk_pitch + 1.0}]
 
 # Set the reference cascode strips above the top row and below the bottom row
 set top_row [expr {$row_count - 1}]
-set ref_top_y [expr {[row_y $top_row] + $row_pitch + $well_bottom + 1.0 - [dict get $ref_top bottom]}]
+set ref_top_y [expr {[row_y $top_row] + $well_top + 1.5 + 1.0 - [dict get $ref_top bottom]}]
 set ref_bottom_y [expr {[row_y 0] - $row_pitch + $well_top - 1.0 - [dict get $ref_bottom top]}]
 set top_tap_y [expr {$ref_top_y + [lindex [dict get $ref_top pad] 1] + 0.55}]
 set bottom_tap_y [expr {$ref_bottom_y + [lindex [dict get $ref_bottom pad] 0] - 0.55}]
@@ -407,7 +413,6 @@ for {set r 0} {$r < $row_count} {incr r} {
 rect nwell $spine_left $array_bottom $spine_right $array_top
 
 # Run the bit line tracks along the channels, off the n-well, to the trunks
-array set trunk_low {}
 foreach key [array names track_left] {
     lassign [split $key ,] r code
     set ty [track_y $r $code]
@@ -604,8 +609,14 @@ for {set r 0} {$r < $row_count} {incr r} {
 }
 rect metal3 $spine_left $array_bottom $spine_right $array_top
 
-# Tap the substrate for VSS beside the bit line trunks
+# Tap the substrate for VSS beside the bit line trunks and run the shields to it
 tap_strip p $vss_x [expr {$array_bottom + 0.5}] $vss_x [expr {$array_top - 0.5}]
+for {set r 0} {$r < $row_count} {incr r} {
+    foreach position {0 6} {
+        set sy [channel_y $r $position]
+        rect metal1 [expr {$spine_right + 0.3}] [expr {$sy - $track_half}] $vss_x [expr {$sy + $track_half}]
+    }
+}
 
 # Label the ports
 puts "pecarry_msb: labelling ports"
