@@ -37,10 +37,10 @@ set ref_l 2
 set ref_nf 20
 set stub_l 1
 
-# Set the gate line capacitors over each unit, top first, with their length (um).
-# The generator takes at most 30 um a side, so TOP2 gets two.
+# Set the gate line capacitors over each unit, with their length (um). The
+# generator takes at most 30 um a side.
 set cap_w 11.6
-set unit_caps {TOP2 26 TOP2 26 VBPC 4}
+set unit_caps {TOP2 26 TOP2 26 VBPC 2}
 
 # Set the pitches and track spacing (um)
 set column_pitch 13.6
@@ -542,18 +542,23 @@ rect metal2 [expr {$vbpc_trunk_x - 0.2}] $array_bottom [expr {$vbpc_trunk_x + 0.
 puts "pecarry_msb: placing the gate line capacitors"
 set cap_top [expr {$top2_bottom - 0.14 - 0.3 - 1.34 - 0.05}]
 set cap_bottom [expr {$source_bottom + 0.18}]
-set cap_y $cap_top
+# Stack the TOP2 plates down from the top and the VBPC plates up from the bottom,
+# each next to its via stack
 set cap_places {}
-set previous_net TOP2
+set top_y $cap_top
+set bottom_y $cap_bottom
 foreach {net length} $unit_caps {
-    if {$net ni {TOP2 VBPC} || ($previous_net eq "VBPC" && $net eq "TOP2")} {
-        error "unit capacitors must be TOP2 ones above VBPC ones"
+    if {$net eq "TOP2"} {
+        lappend cap_places $net $length [expr {$top_y - $length / 2.0}]
+        set top_y [expr {$top_y - $length - 0.84}]
+    } elseif {$net eq "VBPC"} {
+        lappend cap_places $net $length [expr {$bottom_y + $length / 2.0}]
+        set bottom_y [expr {$bottom_y + $length + 0.84}]
+    } else {
+        error "unit capacitor on $net, not TOP2 or VBPC"
     }
-    set previous_net $net
-    lappend cap_places $net $length [expr {$cap_y - $length / 2.0}]
-    set cap_y [expr {$cap_y - $length - 0.84}]
 }
-if {$cap_y + 0.84 < $cap_bottom} {
+if {$bottom_y > $top_y + 0.84} {
     error "capacitors $unit_caps do not fit over a unit"
 }
 set top2_stack_x 0.5

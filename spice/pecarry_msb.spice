@@ -99,110 +99,110 @@ xd_r4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=12
 xd_l5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ a unit high, short, so the edge columns see a neighbour at the unit spacing
 xd_r5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ a unit high, short, so the edge columns see a neighbour at the unit spacing
 
-* Gate line decoupling over every unit, two TOP2 plates above one VBPC plate
-xct1_ref1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_ref1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_ref1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_ref2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_ref2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_ref2 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_ref3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_ref3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_ref3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_ref4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_ref4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_ref4 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b5_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b5_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b5_1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b6_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b6_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b6_1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b6_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b6_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b6_2 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b7_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b7_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b7_1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b7_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b7_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b7_2 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b7_3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b7_3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b7_3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b7_4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b7_4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b7_4 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b8_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b8_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b8_1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b8_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b8_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b8_2 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b8_3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b8_3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b8_3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b8_4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b8_4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b8_4 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b8_5 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b8_5 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b8_5 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b8_6 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b8_6 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b8_6 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b8_7 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b8_7 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b8_7 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b8_8 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b8_8 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b8_8 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_2 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_4 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_5 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_5 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_5 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_6 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_6 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_6 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_7 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_7 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_7 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_8 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_8 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_8 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_9 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_9 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_9 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_10 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_10 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_10 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_11 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_11 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_11 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_12 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_12 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_12 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_13 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_13 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_13 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_14 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_14 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_14 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_15 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_15 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_15 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
-xct1_b9_16 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate below
-xct2_b9_16 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, fills the unit with the plate above
-xcv_b9_16 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=4 $ short, because VBPC starts up on the 4 uA of its sink
+* Gate line decoupling over every unit, two TOP2 plates above a VBPC plate
+xct1_ref1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_ref1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_ref1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_ref2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_ref2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_ref2 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_ref3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_ref3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_ref3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_ref4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_ref4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_ref4 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b5_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b5_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b5_1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b6_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b6_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b6_1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b6_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b6_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b6_2 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b7_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b7_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b7_1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b7_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b7_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b7_2 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b7_3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b7_3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b7_3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b7_4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b7_4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b7_4 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b8_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b8_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b8_1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b8_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b8_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b8_2 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b8_3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b8_3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b8_3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b8_4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b8_4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b8_4 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b8_5 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b8_5 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b8_5 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b8_6 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b8_6 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b8_6 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b8_7 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b8_7 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b8_7 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b8_8 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b8_8 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b8_8 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_1 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_1 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_2 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_2 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_3 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_3 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_4 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_4 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_5 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_5 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_5 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_6 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_6 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_6 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_7 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_7 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_7 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_8 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_8 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_8 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_9 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_9 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_9 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_10 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_10 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_10 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_11 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_11 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_11 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_12 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_12 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_12 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_13 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_13 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_13 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_14 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_14 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_14 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_15 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_15 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_15 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
+xct1_b9_16 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xct2_b9_16 TOP2 VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=26 $ a column wide, two long plates, since TOP2 starts up on 128 uA
+xcv_b9_16 VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=11.6 l=2 $ short, because VBPC starts up on the 4 uA of its sink, 0.5 us a pF
 .ends pecarry_msb
