@@ -565,21 +565,20 @@ set top2_stack_x 0.5
 set vbpc_stack_x [expr {$gate_bar_left - 1.0}]
 for {set r 0} {$r < $row_count} {incr r} {
     set y [row_y $r]
-    rect metal3 $spine_left [expr {$y + $cap_bottom - 0.2}] [expr {[column_x [expr {$column_count - 1}]] + $cap_w / 2.0 + 1.66}] [expr {$y + $cap_top + 0.2}]
-    for {set c -1} {$c < $column_count} {incr c} {
+    set last [column_x [expr {$column_count - 1}]]
+    rect metal3 $spine_left [expr {$y + $cap_bottom - 0.2}] [expr {$last + $cap_w / 2.0 + 1.66}] [expr {$y + $cap_top + 0.2}]
+
+    # Drop the VDD bands to the sheet, with via2 clear of capm and of the plate contacts
+    foreach band_y {-20.0 0.0 20.0} {
+        for {set c 0} {$c < $column_count} {incr c} {
+            set x [column_x $c]
+            vdd_drop [expr {$x - $tap_offset + 0.3}] [expr {$x - $column_pitch + $cap_w / 2.0 + 0.6}] [expr {$y + $band_y}]
+        }
+        vdd_drop [expr {$last + $tap_offset + 0.3}] [expr {$last + $cap_w / 2.0 + 0.5}] [expr {$y + $band_y}]
+    }
+
+    for {set c 0} {$c < $column_count} {incr c} {
         set x [column_x $c]
-        # Drop each VDD band to the sheet, with via2 clear of capm and of the plate contacts
-        foreach band_y {-20.0 0.0 20.0} {
-            if {$c < 0} {
-                set last [column_x [expr {$column_count - 1}]]
-                vdd_drop [expr {$last + $tap_offset + 0.3}] [expr {$last + $cap_w / 2.0 + 0.5}] [expr {$y + $band_y}]
-            } else {
-                vdd_drop [expr {$x - $tap_offset + 0.3}] [expr {$x - $column_pitch + $cap_w / 2.0 + 0.6}] [expr {$y + $band_y}]
-            }
-        }
-        if {$c < 0} {
-            continue
-        }
         set reach(TOP2) {}
         set reach(VBPC) {}
         set index 0
