@@ -190,3 +190,19 @@ The headroom bench rejected its operating point at ss_cold_low, because ngspice 
 ## Pecarry12 glitch bench voided itself at ss_cold_low
 
 The first full run of signoff/pecarry12.toml printed no glitch area at ss_cold_low, because the bench's validity check found a major-carry step outside 0.5 to 1.5 LSB12. The macro runs that bench at its zero trim codes, and the nominal die's untrimmed major carry is about -0.5 LSB12 at ss_cold_low (the linearity bench with no mismatch), so the real step sat on the edge of the window. The window is now 0.2 to 1.8 LSB12, which still rejects a dead, reversed or doubled step, and the bench gives 0.146 pV s at ss_cold_low.
+
+## A2 sources extracted with their drain on VDD
+
+The first drawing of the A2 array put each source's s-node on the left contact strip and VDD on the right. Magic names the right-hand strip of a finger its drain, so the extraction listed all 35 A2 sources with the drain on VDD and the source on the s-node (`signoff extract signoff/pecarry_msb.toml pecarry_msb`, scratch run). The headroom bench finds the A2 sources by a drain on s_ref or s_b and a source on VDD, so it would have found none of them. The s-node is now the right-hand strip, and the extraction lists every A2 source with its drain on its s-node.
+
+## Bit line tracks beside the A2 gate lines
+
+The first channels of the A2 array ran the bit-line tracks 0.46 um from the TOP2 line of the row below and 0.35 um from the VBPC line above. Both lines follow VDD, so the extraction gave 22.4 fF from X9 to TOP2 and 13.8 fF from X9 to VBPC, and the ripple bench at tt read 0.289 LSB on the extracted array against 0.251 LSB on the schematic (`signoff sim signoff/pecarry.toml ripple --corner tt`, commit e767e0a). A VSS shield track now runs along each side of every channel. X9 to TOP2 fell to 1.9 fF, X9 to VSS rose to 61 fF, and the bench read 0.266 LSB on commit 06c5153.
+
+## VBPC plates over the A2 array slowed start-up
+
+The first drawing gave every A2 unit two TOP2 plates of 11.6 um by 26 um and a VBPC plate of 11.6 um by 4 um, 42 pF and 3.2 pF in all. The startup bench went from 4.98 us on the schematic to 6.82 us at tt, and from 4.92 us to 7.18 us at ss_cold (commit 06c5153). Scratch runs of the extracted deck with the plates taken out gave the cause. At power-up VBPC discharges through the 4 uA of xmn4, so each pF on it costs about 0.5 us, while 6.5 pF on TOP2, which charges from 128 uA, cost 0.03 us. The VBPC plate is now 2 um long, the generator's minimum, for 1.6 pF in all, and TOP2 keeps its 42 pF. The startup bench gives 6.07 us at tt and 6.26 us at ss_cold on commit d2a81df, inside the 10 us row but above the 5 us of the start-up budget. More capacitance on VBPC, which the ripple budget asks for, needs a faster start of VBPC in pecarry_bias first.
+
+## Headroom bench stops on the drawn A2 reference cascodes
+
+With the A2 array extracted, the headroom bench finds its 4 reference and 31 unit sources and reads every device, and then stops with "160 readings of the A2 reference cascodes at codes 0 and 1023, not 8" (`signoff sim signoff/pecarry.toml headroom --corner tt`, commit d2a81df). Each reference cascode is 180 um wide, above the 100 um widest finger of the kit's models, so it is drawn as 20 fingers of 9 um, and the extraction lists every finger as a device of its own. The bench expects one device a cascode. Its log of the same run shows the A2 reference offset at -0.68 mV and the worst A2 device 0.105 V above Vdsat (s_ref2's source). The bench must group the fingers by their reference source node before the row can be read on the drawn array, and the row stays in signoff/pending until then.
