@@ -23,7 +23,7 @@ The five LSBs come from array A1 of 1 uA units (CS1). The five MSBs come from ar
 
 You need the tools listed under Tools, with sky130A in $PDK_ROOT. From the top of the repository, run `make`. It draws the LSB core with Magic (a few seconds, one line of output), runs the whole DAC at 100 MS/s at tt with the function bench (about two minutes of one core), and runs the linearity bench on the nominal die at tt (about half a minute), which trims the die at 25 C and 1.8 V and measures the carry. It then prints a table of every row that the two runs judged, with its value, unit, limit and status, followed by every figure that they printed.
 
-Each run keeps its folder under build/main: function/ and trim/ hold the decks, the ngspice logs and signoff's table.md and values.csv, and function.log and trim.log hold what `signoff sim` printed. Magic's own messages go to build/pecarry_lsb_layout.log. At tt you should see function_tt and function met with a settled error of a few hundredths of an LSB, a full scale near 1019 uA, a trim code of 16 and a major carry within a few hundredths of an LSB before and after trim. A row shown as missed, or a run that prints no figure, means that the tools or the kit are not set up as described below.
+Each run keeps its folder under build/main: function/ and trim/ hold the decks, the ngspice logs and signoff's table.md and values.csv, and function.log and trim.log hold what `signoff sim` printed. Magic's own messages go to build/pecarry_lsb_layout.log and build/pecarry_msb_layout.log. At tt you should see function_tt and function met with a settled error of a few hundredths of an LSB, a full scale near 1019 uA, a trim code of 16 and a major carry within a few hundredths of an LSB before and after trim. A row shown as missed, or a run that prints no figure, means that the tools or the kit are not set up as described below.
 
 To work on one bench, run it alone at one corner, for example `signoff sim signoff/pecarry.toml settling --corner ss_cold_low`, and read its folder under build/. Only `signoff run` on a configuration, as `make check` does, signs the design off.
 
@@ -59,7 +59,7 @@ The figures below are the worst over the corners and mismatch seeds of each row,
 | Routing violations of the register logic in the stock flow (logic_route) | 0 | | 0 | logic_flow |
 | Worst setup or hold slack with a 5 % derate (logic_slack_slow, logic_slack_fast) | 0.822 ns slow, 0.295 ns fast | | at least 0 ns | logic_flow |
 
-The stretch SFDR row of the model reads 61.69 to 77.64 dBc over its 30 runs, inside its limit. The headroom figure is set by CM12's M1 and M2 inside the drawn LSB core, and every source, sink and cascode outside it keeps at least 0.059 V at the four corners (the per-block lines of the headroom bench in the same run). The drawn core passes both DRC decks with no error and matches its schematic in LVS. Its area is 23,927 um2 (253.6 um by 94.35 um), the figure pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`, and a picture of it is kept in doc/. The crossings outside CI (low supply hot, and passives against transistors) are on the Crossings page in doc/, which `make crossings` writes. signoff/pending lists the headroom row, the drawn A2 array that is not built yet, and the open rows and parts of Pecarry12 (below). The datasheet in doc/ gives the pins, the operating conditions, these figures, the trim procedure, the area and the main plots.
+The stretch SFDR row of the model reads 61.69 to 77.64 dBc over its 30 runs, inside its limit. The headroom figure is set by CM12's M1 and M2 inside the drawn LSB core, and every source, sink and cascode outside it keeps at least 0.059 V at the four corners (the per-block lines of the headroom bench in the same run). The drawn core passes both DRC decks with no error and matches its schematic in LVS. Its area is 23,927 um2 (253.6 um by 94.35 um), the figure pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`, and a picture of it is kept in doc/. The crossings outside CI (low supply hot, and passives against transistors) are on the Crossings page in doc/, which `make crossings` writes. signoff/pending lists the headroom row and the open rows and parts of Pecarry12 (below). The datasheet in doc/ gives the pins, the operating conditions, these figures, the trim procedure, the area and the main plots.
 
 ### Since that run
 
@@ -126,8 +126,8 @@ The planted fault, an A22 replica one unit short, fails function_tt as it must. 
 | Command | What it does |
 |---|---|
 | `make` | runs the whole DAC at 100 MS/s at tt (function bench) and the trim of the nominal die (linearity bench without mismatch), then prints their rows with units and limits, and every figure, as a table |
-| `make layout` | draws the LSB core with its Magic script into build/layout/pecarry_lsb.gds, keeps Magic's messages in build/pecarry_lsb_layout.log and prints one line with the DRC count |
-| `make check` | runs the Tcl tests, builds the layout, then `signoff run` on signoff/pecarry_lsb.toml, signoff/pecarry.toml and signoff/pecarry12.toml, then prints signoff/pending |
+| `make layout` | draws the LSB core and the A2 array with their Magic scripts into build/layout/pecarry_lsb.gds and build/layout/pecarry_msb.gds, keeps Magic's messages in build/CORE_layout.log and prints one line a core with its DRC count |
+| `make check` | runs the Tcl tests, builds the layout, then `signoff run` on signoff/pecarry_lsb.toml, signoff/pecarry_msb.toml, signoff/pecarry.toml and signoff/pecarry12.toml, then prints signoff/pending |
 | `make crossings` | runs eight benches once at ss_cold_low and at each crossing outside CI and writes the Crossings page in doc/, naming the commit |
 | `make logic` | runs the reset test and the testbench of pecarry_ctrl in Icarus, and takes pecarry_ctrl through the stock OpenROAD flow into build/flow (about 2.5 minutes) |
 | `make model-params` | runs the linearity bench on the nominal die at tt and writes model/pecarry_tt.params, the model parameters that the logic testbench reads |

@@ -142,7 +142,7 @@ The tone bench checks the model's dynamics against the transistors. It plays a f
 
 ## Area
 
-The drawn LSB core pecarry_lsb (A1, A11, the A1 reference, CM12 with its cascodes, the dummies and the gate-line capacitors) measures 253.6 um by 94.35 um, or 23,927 um2 (pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`). The rest of the macro is not drawn. From the device areas of the schematics, the A2 array needs about 40,000 um2, because its 40 sources (31 units, the 4-unit reference and 5 dummies) hold 720 um2 of gate each, 28,800 um2 in all, before diffusion, spacing and the gate-line capacitors over them. The switches, latches, drivers, clock buffer, bias, OTA and trim add about 6,000 um2. The macro is therefore estimated at about 0.07 mm2. This is an estimate, not a drawn figure.
+The drawn LSB core pecarry_lsb (A1, A11, the A1 reference, CM12 with its cascodes, the dummies and the gate-line capacitors) measures 253.6 um by 94.35 um, or 23,927 um2 (pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`). The drawn A2 array pecarry_msb (the 31 A2 units, the 4-unit reference, the edge stubs and the gate-line capacitors over the units) measures 106.69 um by 363.27 um, or 38,757 um2 (pecarry_msb.area_um2 of `signoff run signoff/pecarry_msb.toml`). The rest of the macro is not drawn. The switches, latches, drivers, clock buffer, bias, OTA and trim add about 6,000 um2 from the device areas of their schematics, so the macro is estimated at about 0.07 mm2. This is an estimate, not a drawn figure.
 
 ## Plots
 
@@ -166,7 +166,7 @@ Layout of the LSB core pecarry_lsb (253.60 um by 94.35 um), every level shown. D
 
 ## Limitations
 
-Only the LSB core is drawn and extracted. Every other block is simulated from its schematic with junction areas and estimated wire loads, so the settling, ripple and power figures do not include the wiring of a drawn A2 array. ngspice has no periodic noise analysis, and no noise figure is given. The resistance of the CM12 source straps is a hand estimate of 0.27 ohm (about 0.007 LSB of carry), because the extraction holds capacitance only.
+The LSB core and the A2 array are drawn, and the benches simulate both from their extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The figures of this datasheet come from the CI run of commit d3d6e1f, before the A2 array was drawn. On its extraction at tt, supply ripple reads 0.273 LSB against 0.251 on the schematic and start-up 6.07 us against 4.98 us, mostly for the VBPC plates over the array (ripple and startup benches on commit d2a81df), and the headroom bench stops before its figure, because it expects one device for each A2 reference cascode and the extraction holds each as its 20 fingers. ngspice has no periodic noise analysis, and no noise figure is given. The resistance of the CM12 source straps is a hand estimate of 0.27 ohm (about 0.007 LSB of carry), because the extraction holds capacitance only.
 
 CM12's M1 and M2 in the drawn LSB core run close to triode, 0.012 V above Vdsat at tt and -0.002 V at ff_hot, so the headroom row of 50 mV is not met there and stands in signoff/pending. Every other source, sink and cascode of the current path keeps at least 50 mV at every corner.
 
