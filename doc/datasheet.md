@@ -211,7 +211,7 @@ Layout of the LSB core pecarry_lsb (253.60 um by 94.35 um), every level shown. D
 
 ## Limitations
 
-Only the LSB core is drawn and extracted. Every other block is simulated from its schematic with junction areas and estimated wire loads, so the settling, ripple and power figures do not include the wiring of a drawn A2 array. ngspice has no periodic noise analysis, and no noise figure is given. The resistance of the CM12 source straps is a hand estimate of 0.27 ohm (about 0.007 LSB of carry), because the extraction holds capacitance only.
+The LSB core and the A2 array are drawn, and the benches simulate both from their extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The figures of this datasheet come from the CI run of commit d3d6e1f, before the A2 array was drawn. On its extraction at tt, supply ripple reads 0.273 LSB against 0.251 on the schematic and start-up 6.07 us against 4.98 us, mostly for the VBPC plates over the array (ripple and startup benches on commit d2a81df), and the headroom bench stops before its figure, because it expects one device for each A2 reference cascode and the extraction holds each as its 20 fingers. ngspice has no periodic noise analysis, and no noise figure is given. The resistance of the CM12 source straps is a hand estimate of 0.27 ohm (about 0.007 LSB of carry), because the extraction holds capacitance only.
 
 CM12's M1 and M2 in the drawn LSB core run close to triode, 0.012 V above Vdsat at tt and -0.002 V at ff_hot, so the headroom row of 50 mV is not met there and stands in signoff/pending. Every other source, sink and cascode of the current path keeps at least 50 mV at every corner.
 
