@@ -172,15 +172,24 @@ if {[catch {
     set ranking [headroom::worst $entries 8]
 
     # Pick out the cascodes on the A2 reference sources, at both codes
+    # A drawn cascode of 180 um is extracted as its fingers, so each source node must have at least
+    # one cascode reading at each code rather than exactly one.
     set cascodeEntries {}
+    set covered [dict create]
     foreach entry $entries {
         if {[lindex $entry 6] eq "pecarry_msb" && [regexp {\((\S+) (\S+) (\S+)\)$} [lindex $entry 1] -> drain gate source]
                 && $gate ne "TOP2" && ($source in $referenceNets || $drain in $referenceNets)} {
             lappend cascodeEntries $entry
+            set net [expr {$source in $referenceNets ? $source : $drain}]
+            dict set covered $net,[lindex $entry 2] 1
         }
     }
-    if {[llength $cascodeEntries] != 2 * [llength $referenceNets]} {
-        error "[llength $cascodeEntries] readings of the A2 reference cascodes at codes 0 and 1023, not [expr {2 * [llength $referenceNets]}]"
+    foreach net $referenceNets {
+        foreach code {0 1023} {
+            if {![dict exists $covered $net,$code]} {
+                error "no reading of the A2 reference cascode on $net at code $code"
+            }
+        }
     }
     set referenceCascode [lindex [headroom::worst $cascodeEntries] 0]
 } message]} {

@@ -226,4 +226,4 @@ The first drawing gave every A2 unit two TOP2 plates of 11.6 um by 26 um and a V
 
 ## Headroom bench stops on the drawn A2 reference cascodes
 
-With the A2 array extracted, the headroom bench finds its 4 reference and 31 unit sources and reads every device, and then stops with "160 readings of the A2 reference cascodes at codes 0 and 1023, not 8" (`signoff sim signoff/pecarry.toml headroom --corner tt`, commit d2a81df). Each reference cascode is 180 um wide, above the 100 um widest finger of the kit's models, so it is drawn as 20 fingers of 9 um, and the extraction lists every finger as a device of its own. The bench expects one device a cascode. Its log of the same run shows the A2 reference offset at -0.68 mV and the worst A2 device 0.105 V above Vdsat (s_ref2's source). The bench must group the fingers by their reference source node before the row can be read on the drawn array, and the row stays in signoff/pending until then.
+With the A2 array extracted, the headroom bench finds its 4 reference and 31 unit sources and reads every device, and then stops with "160 readings of the A2 reference cascodes at codes 0 and 1023, not 8" (`signoff sim signoff/pecarry.toml headroom --corner tt`, commit d2a81df). Each reference cascode is 180 um wide, above the 100 um widest finger of the kit's models, so it is drawn as 20 fingers of 9 um, and the extraction lists every finger as a device of its own. The bench expected one device a cascode. It now asks only that every reference source node has a cascode reading at each code, and takes the worst finger. On the same commit with the LSB core redrawn, the bench gives 0.0758 V at tt, set by CM12, with the A2 reference offset at -0.68 mV and the worst A2 device 0.105 V above Vdsat (`signoff sim signoff/pecarry.toml headroom --corner tt`, merge commit 91b84a0 with the bench change).
