@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, worked concrete cases through it by hand, and reported each fault with its failing case. The figures in the failing cases are those hand calculations from the kit's model parameters, not simulations. The table keeps every finding, the fix that the plan took and the test or run in this project that covers it. A second reading of the plan and the specification later added two verification cases (rows 12 and 13). Rows 14 to 21 come from the review of the first whole circuit, which worked from its netlists and from runs at the corners, at crossings and at scratch operating points. Their failing-case figures are from those runs. Rows 22 to 26 and 33 to 36 come from the review of the signed-off 10-bit macro, which worked from its netlists and waveforms at the four CI corners and at five crossings, and from whole-DAC tone runs against the model. Rows 27 to 32 of that review concern the drawn core's area, its table-driven drawing and the integrator's documents, and join the table with the drawing of the A2 array and the redrawn LSB core. Rows 37 to 43 come from the review of the plan of Pecarry12, the 12-bit version, which worked cases by hand and ran a Monte Carlo of the plan's own mismatch numbers through its four-trim procedure. Rows 44 to 53 come from runs of the repaired 10-bit at corners that no row ran, on a clean clone with an empty environment, and from a review of the proposed repairs.
+The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, worked concrete cases through it by hand, and reported each fault with its failing case. The figures in the failing cases are those hand calculations from the kit's model parameters, not simulations. The table keeps every finding, the fix that the plan took and the test or run in this project that covers it. A second reading of the plan and the specification later added two verification cases (rows 12 and 13). Rows 14 to 21 come from the review of the first whole circuit, which worked from its netlists and from runs at the corners, at crossings and at scratch operating points. Their failing-case figures are from those runs. Rows 22 to 26 and 33 to 36 come from the review of the signed-off 10-bit macro, which worked from its netlists and waveforms at the four CI corners and at five crossings, and from whole-DAC tone runs against the model. Rows 27 to 32 of that review concern the drawn core's area, its table-driven drawing and the integrator's documents. Rows 37 to 43 come from the review of the plan of Pecarry12, the 12-bit version, which worked cases by hand and ran a Monte Carlo of the plan's own mismatch numbers through its four-trim procedure. Rows 44 to 53 come from runs of the repaired 10-bit at corners that no row ran, on a clean clone with an empty environment, and from a review of the proposed repairs.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +142,36 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
      - costs margin, comments untrue
      - The VH follower sits in a p-well of its own tied to VH, its replica is a standard-Vt device whose threshold step tracks the follower, xrh is cut to about 21 kohm, and xmph and xmpg run in deep weak inversion at 1:2. xmpg keeps 0.060 V at ss_cold, and VH sits 0.17 to 0.27 V above the highest bit node over the four CI corners. The comments now state what holds at each corner, including the on switches in triode at ff_hot.
      - headroom at every corner, which counts xmpg and prints VH over the highest bit node
+   * - 27
+     - The drawn core was 23,927 um2 against the plan's 4,500. The device cells filled 31 % of the array region (each 2.8 um device row in 8.75 um of pitch), the 42-unit dummy ring took 26 % and the CM12 column 19 %.
+     - costs area
+     - The LSB core is redrawn from its placement table as 10 rows of 8 units, with gate lines over the devices, a cascode-sized dummy stub at each row end, one full dummy opposite bit 0, and CM12 folded between M1c and M2c. It measures 209.4 um by 46.1 um, or 9,653 um2. The A2 array is drawn as 7 columns by 5 rows with its reference cascodes in strips above and below, 38,757 um2 against the plan's 40,000.
+     - pecarry_lsb.area_um2 and pecarry_msb.area_um2 of the two cores' sign-off in the CI run of commit @CI@
+   * - 28
+     - Widening the placement table by two columns gave 3,320 DRC errors, because the array edge, trunks, taps, gate-line ends and capacitor bands were typed-in numbers and the routing offsets belonged to one unit size.
+     - costs every later layout
+     - Both scripts take every position from the table's size and from geometry read out of the generated cells. The LSB core drawn from a table with a dummy column added at each side (11,198 um2) and from a reordered table gives no DRC error in Magic or KLayout and matches in LVS, the wide one against a schematic that adds the capacitors over its two dummy columns.
+     - `make layout-variant` with tests/cases/lsb_placement_wide.txt and tests/cases/lsb_placement_reordered.txt, then `signoff run tests/cases/lsb_variant_wide.toml --only drawn` and lsb_variant_reordered.toml, outside CI (run on commit df5309e)
+   * - 29
+     - TOP1 ran beside X4 along the whole array: 55.5 fF, 45 % of X4's wiring. A 9.3 mV step of X4 moved TOP1 by 62 uV and TOP2 by about 0.025 LSB.
+     - costs margin
+     - TOP1 keeps the edge of each channel, and a VSS track separates it from the bit lines. The extracted coupling of TOP1 is 1.12 fF to X4 and 0.11 to 0.12 fF to X0 to X3. In the A2 array each channel of bit lines has a VSS track on each side.
+     - the extraction of pecarry_lsb (`signoff extract signoff/pecarry_lsb.toml pecarry_lsb`), and supply_ripple, vss_ripple, glitch and settling on the extracted cores at every corner
+   * - 30
+     - The six gate-line capacitors covered the units unevenly (bits 2 and 3 41 %, A11 19 %, bits 0 and 1 none) and were small, about 1.8 pF a line, with VBPC only 170 times its capacitance to VSS against the plan's 250.
+     - costs margin
+     - Every unit of the LSB core has one capacitor of 14.6 um by 2.33 um over it, on VBPC in 48 places and on VBP1 in 32, 3.58 and 2.38 pF. The n-wells reach 0.6 um into the channels, so the fringe of the gate lines lands on the well. VBPC has 339 times its extracted capacitance to VSS (11.9 fF) from its capacitors and wiring alone. VBP1 has 47 fF to VSS, 65 times from its capacitors and wiring and about 370 times with the gates of its 79 sources, which the plan counts. Every A2 unit has two TOP2 plates and one VBPC plate, 42.2 and 1.62 pF. VBPC keeps the generator's smallest plate there, because each picofarad on VBPC lengthens start-up by about 0.5 us, and the VSS shields of the A2 bit lines give it 70 fF to VSS.
+     - the extraction of pecarry_lsb, and supply_ripple, vss_ripple and startup at every corner
+   * - 31
+     - The rows alternated 6.6 and 10.9 um apart and eleven rows could not pair about the centre, so A1's centroid sat 1.46 um below the array centre. The trim's 17 A1-type sources and its zero point were not in the drawn core at all.
+     - minor now, grows with the 12-bit
+     - The LSB core has ten rows at one pitch and is point-symmetric about its centre, so every group's centroid sits on the centre except bit 0, whose single unit is half a pitch off (8.38 um in x, 1.95 um in y). The A2 array is point-symmetric with bit 5 at its centre, and its script checks that every group's centroid lies on the centre. The trim units and the zero point are still drawn nowhere, since pecarry_trim is not drawn.
+     - the placement tables and the centroid check of layout/pecarry_msb.tcl at every `make layout`; the trim units stand in signoff/pending
+   * - 32
+     - An integrator could not place or trim the macro from the documents. IREF's tolerance, pin voltage and source impedance, the power-up order, clock stop, pin loads and worst-corner current were missing, and so were the trim reading, its resolution, the settling wait and the storage of the code after reset.
+     - costs adoption
+     - The datasheet has an Integration section (drawn areas, the pins of both cores, IREF, power-up, clock stop, input loads and supply current at every corner) and a section on trimming on a tester. `make layout` prints one line a core and keeps Magic's messages in a log, and the generated pages name their commit. No LEF of the whole macro exists, because only two cores are drawn.
+     - `make integration` (pin-load bench and the power bench at every corner, outside CI); the startup bench for the power-up order and the stopped clock
    * - 33
      - The SFDR row was judged on a model with one delay and one step response, bit 9's, for every bit. On a 10.16 MHz tone the transistors averaged over each clock period gave 65.96 dBc at tt against the model's 70.89.
      - the stretch row's figure was optimistic

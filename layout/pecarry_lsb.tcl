@@ -41,6 +41,7 @@ set unit_space 0.3
 set track_width 0.3
 set track_space 0.16
 set well_space 1.27
+set well_reach 0.6
 set trunk_pitch 0.6
 set cap_space 0.3
 set cap_strap_width 0.5
@@ -286,7 +287,7 @@ for {set k 0} {$k < $row_count} {incr k} {
     } else {
         set q [expr {$k / 2}]
         set gap [expr {[channel_depth [llength $tracks($q)]] + $track_space + $v_via + $line_half}]
-        set gap [expr {max($gap, 2 * $unit_well + $well_space)}]
+        set gap [expr {max($gap, 2 * ($unit_well + $well_reach) + $well_space)}]
         set row_y($k) [expr {$row_y([expr {$k - 1}]) + $gap}]
     }
 }
@@ -445,9 +446,12 @@ for {set q 0} {$q < $channel_count} {incr q} {
 }
 
 # Draw one n-well per tap pair, joined by a spine on the left
+# Each well reaches well_reach past its devices into the channels, because the fringe of the
+# gate lines at a row's edge otherwise lands on the substrate: VBP1 had 92 fF to VSS at 0 um
+# and has 47 fF at 0.6 um.
 for {set k 0} {$k < $row_count} {incr k 2} {
-    set lower [expr {$row_y($k) - $unit_well}]
-    set upper [expr {$row_y([expr {$k + 1}]) + $unit_well}]
+    set lower [expr {$row_y($k) - $unit_well - $well_reach}]
+    set upper [expr {$row_y([expr {$k + 1}]) + $unit_well + $well_reach}]
     rect nwell $well_left $lower $well_right $upper
 }
 set spine_bottom [expr {$row_y(0) - $unit_well}]

@@ -208,9 +208,9 @@ The first LVS of the redrawn core found 12 lvt NMOS where the schematic has two,
 
 ## A1 gate line short of 250 times its capacitance to VSS
 
-The plan holds each gate line's capacitance to VDD at 250 times its capacitance to VSS. From the extracted netlist of commit 878368e, counting the MIM caps and the wiring to VDD only, VBPC has 3.575 pF of MIM and 0.449 pF of wiring against 13.6 fF to VSS, 295 times, and VBP1 has 2.383 pF and 0.604 pF against 92.2 fF, only 32 times. Most of VBP1's capacitance to VSS is the gate poly of its 79 sources, which Magic's extraction couples to the substrate even inside the n-well. A scratch extraction of one source alone in a tapped well gave 2.84 fF from its gate to the substrate beside 2.77 fF to the well, and still 1.20 fF with no gate contact at all. Moving VBP1 off the channel edge onto the source channel and shortening the source's gate contact to a fifth of its length took the figure only from 112 to 100 fF, and VBP1 has 92 fF on two of the five bands. Within the 2 to 6 pF that start-up allows, VBP1 can't reach 250 times this, which would take about 23 pF. Counting the about 25 pF of gate capacitance that the sources give the line to VDD, as the plan does, the ratio is about 300.
+The plan holds each gate line's capacitance to VDD at 250 times its capacitance to VSS. From the extracted netlist of commit 878368e, VBPC had 3.575 pF of MIM and 0.449 pF of wiring to VDD against 13.6 fF to VSS, 295 times, and VBP1 had 2.383 pF and 0.604 pF against 92.2 fF, only 32 times. Moving VBP1 off the channel edge and shortening the source's gate contact took the VSS figure only from 112 to 100 fF in scratch extractions. The capacitance sat in the fringe of the gate lines and gate pads at each row's edge, where the n-well stopped at the devices and the field below the fringe was substrate. Scratch extractions with the wells reaching further into the channels gave 27 fF for 0.6 um with spacing errors, 47 fF for 0.6 um with the channels widened to keep the well spacing, and 36 fF for 1.0 um at 10,644 um2. The wells now reach 0.6 um into the channels, and the core grows from 9,653 to 9,890 um2. VBP1 has 661 fF of wiring to VDD and 47 fF to VSS, 65 times with its MIM, and about 370 times with the gates of its 79 sources (182 fF each at tt from a scratch operating point), which the plan counts. VBPC has 452 fF and 11.9 fF, 339 times without its cascode gates.
 
-VBP1 also couples 40.2 fF to TOP1 and 21.6 and 21.1 fF to X3 and X4. The likely path is the source's gate contact metal, which the generator draws along the whole 14 um gate even with the short contact, and which runs 0.2 um from the first track of each channel. The ripple bench at tt gives 0.2687 LSB against 0.2506 LSB on commit 13c97a8, with VBP1 swinging 0.62 mV instead of 0.44 mV (`signoff sim signoff/pecarry.toml ripple --corner tt`), well inside the 0.5 LSB row. Moving the first track of every channel 0.3 um further from the rows would add about 600 um2 to the core.
+VBP1 also couples 39.6 fF to TOP1 and about 21 and 11 fF to X3 and X4. The likely path is the source's gate contact metal, which the generator draws along the whole 14 um gate, and which runs 0.2 um from the first track of each channel. The ripple bench at tt gave 0.2687 LSB against 0.2506 LSB on commit 13c97a8, with VBP1 swinging 0.62 mV instead of 0.44 mV (`signoff sim signoff/pecarry.toml ripple --corner tt`, commit 878368e), well inside the 0.5 LSB row. Moving the first track of every channel 0.3 um further from the rows would add about 600 um2 to the core.
 
 ## A2 sources extracted with their drain on VDD
 
