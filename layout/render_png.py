@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 def main():
     if len(sys.argv) != 5:
-        sys.exit("usage: render_png.py LAYOUT.gds LAYERS.lyp OUTPUT.png WIDTH")
+        sys.exit("usage: render_png.py LAYOUT.gds LAYERS.lyp OUTPUT.png SIZE")
     gds_path, layers_path, png_path, width = sys.argv[1:]
     width = int(width)
 
@@ -29,7 +29,9 @@ def main():
         sys.exit(f"render_png: {gds_path} has no drawn top cell")
     box = top.dbbox()
 
-    # Size the picture to the cell, with a small margin
+    # Size the picture to the cell, with its longer side at the given size and a small margin
+    if box.height() > box.width():
+        width = max(1, round(width * box.width() / box.height()))
     height = max(1, round(width * box.height() / box.width() * 1.04 + 20))
     view.save_image(png_path, width, height)
     print(f"cell {top.name} {box.width():.2f} um by {box.height():.2f} um, "

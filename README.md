@@ -21,7 +21,7 @@ The five LSBs come from array A1 of 1 uA units (CS1). The five MSBs come from ar
 
 ## Getting started
 
-You need the tools listed under Tools, with sky130A in $PDK_ROOT. From the top of the repository, run `make`. It draws the LSB core with Magic (a few seconds, one line of output), runs the whole DAC at 100 MS/s at tt with the function bench (about two minutes of one core), and runs the linearity bench on the nominal die at tt (about half a minute), which trims the die at 25 C and 1.8 V and measures the carry. It then prints a table of every row that the two runs judged, with its value, unit, limit and status, followed by every figure that they printed.
+You need the tools listed under Tools, with sky130A in $PDK_ROOT. From the top of the repository, run `make`. It draws the LSB core and the A2 array with Magic (a few seconds, one line of output for each), runs the whole DAC at 100 MS/s at tt with the function bench (about two minutes of one core), and runs the linearity bench on the nominal die at tt (about half a minute), which trims the die at 25 C and 1.8 V and measures the carry. It then prints a table of every row that the two runs judged, with its value, unit, limit and status, followed by every figure that they printed.
 
 Each run keeps its folder under build/main: function/ and trim/ hold the decks, the ngspice logs and signoff's table.md and values.csv, and function.log and trim.log hold what `signoff sim` printed. Magic's own messages go to build/pecarry_lsb_layout.log and build/pecarry_msb_layout.log. At tt you should see function_tt and function met with a settled error of a few hundredths of an LSB, a full scale near 1019 uA, a trim code of 16 and a major carry within a few hundredths of an LSB before and after trim. A row shown as missed, or a run that prints no figure, means that the tools or the kit are not set up as described below.
 
@@ -132,7 +132,8 @@ The planted fault, an A22 replica one unit short, fails function_tt as it must. 
 | `make crossings` | runs eight benches once at ss_cold_low and at each crossing outside CI and writes the Crossings page in doc/, naming the commit |
 | `make logic` | runs the reset test and the testbench of pecarry_ctrl in Icarus, and takes pecarry_ctrl through the stock OpenROAD flow into build/flow (about 2.5 minutes) |
 | `make model-params` | runs the linearity bench on the nominal die at tt and writes model/pecarry_tt.params, the model parameters that the logic testbench reads |
-| `make plots` | runs the linearity bench (two seeds at tt) and the settling bench at tt, then draws the four datasheet plots into doc/ with gnuplot and KLayout |
+| `make plots` | runs the linearity bench (two seeds at tt) and the settling bench at tt, then draws the datasheet plots and a picture of each drawn core into doc/ with gnuplot and KLayout |
+| `make integration` | runs the pin-load bench at tt and the power bench at every corner into build/integration and prints their figures, the figures of the datasheet's Integration section, outside CI |
 | `make trim-seeds` | runs the production trim procedure at 25 C and 1.8 V on 200 fixed mismatch seeds at tt (about 7 minutes of CPU, 3 minutes on 3 cores) and writes doc/trim_seeds.md with the dice counted by bin and every rejected or missed seed listed, naming the commit |
 
 ## Tools

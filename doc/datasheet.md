@@ -151,17 +151,40 @@ The macro is placed as one block on VDD and VSS, beside pecarry_ctrl in the digi
 
 | Part | Drawn size | Area | Contents |
 |---|---|---|---|
-| pecarry_lsb | @LSB_SIZE@ | @LSB_AREA@ | A1, A11, the A1 reference, CM12 with its cascodes, dummies and the VBP1 and VBPC capacitors |
-| pecarry_msb | @MSB_SIZE@ | @MSB_AREA@ | A2, the A2 reference, dummies and the TOP2 and VBPC capacitors |
+| pecarry_lsb | 209.44 um by 47.22 um | 9,890 um2 | A1, A11, the A1 reference, CM12 with its cascodes, dummies and the VBP1 and VBPC capacitors |
+| pecarry_msb | 106.69 um by 363.27 um | 38,757 um2 | A2, the A2 reference, dummies and the TOP2 and VBPC capacitors |
 | the rest (estimate) | | about 6,000 um2 | switches, latches, drivers, clock buffer, bias, OTA, trim and the VW line, from the device areas of their schematics |
 
-The drawn areas are the figures pecarry_lsb.area_um2 and pecarry_msb.area_um2 of @AREA_RUN@. The whole macro is estimated at @MACRO_AREA@.
+The drawn areas are the figures pecarry_lsb.area_um2 and pecarry_msb.area_um2 of @AREA_RUN@. The whole macro is estimated at about 55,000 um2 (0.055 mm2) before the wiring between its blocks, against the plan's 0.08 mm2.
 
 ### Pins of the drawn cores
 
-Positions are the centres of the pin labels in each core's own coordinates, in um.
+Positions are the centres of the pin labels in each core's own coordinates, in um, read from the GDS that `make layout` writes.
 
-@PIN_TABLES@
+pecarry_lsb spans x from -12.38 to 197.06 and y from -2.84 to 44.38.
+
+| Pin | Layer | x | y | Connects |
+|---|---|---|---|---|
+| VDD | metal1 | -11.0 | -2.64 | supply, with the n-wells |
+| VSS | metal1 | 168.56 | -2.64 | ground of CM12 |
+| VBP1 | metal3 | -10.28 | -2.64 | A1 gate line, from the A1 reference |
+| VBPC | metal3 | -11.48 | -2.64 | cascode gate line, from pecarry_bias |
+| TOP1 | metal1 | 132.23 | -2.64 | A11 drains and the CM12 input, with the trim current |
+| X0 to X4 | metal1 | 128.63 to 131.03, 0.6 apart | -2.64 | A1 bit lines to the switch pairs |
+| D1 | metal3 | 165.92 | 41.65 | M1 drain, to the OTA |
+| D2 | metal3 | 196.67 | 42.85 | M2 drain, to the OTA |
+| VREG | metal1 | 196.77 | 40.65 | M2c gate, from the OTA |
+| TOP2 | metal1 | 196.77 | -1.64 | M2c drain, to the A2 reference |
+
+pecarry_msb spans x from -11.17 to 95.52 and y from -48.68 to 314.59. Every pin sits on its bottom edge.
+
+| Pin | Layer | x | y | Connects |
+|---|---|---|---|---|
+| VDD | metal3 | -10.67 | -48.18 | supply, with the n-wells and the capacitor plates |
+| VSS | metal1 | 95.19 | -47.93 | substrate taps and the bit-line shields |
+| TOP2 | metal2 | -9.77 | -48.48 | A2 gate line and reference drain, from M2c |
+| VBPC | metal2 | -10.57 | -48.48 | cascode gate line, from pecarry_bias |
+| X5 to X9 | metal2 | 91.39 to 94.19, 0.7 apart | -48.48 | A2 bit lines to the switch pairs |
 
 ### Reference current
 
@@ -169,7 +192,7 @@ IREF takes 10 uA from your reference into an NMOS diode, so the pin sits about 0
 
 @REF_TABLE@
 
-Full scale follows IREF in proportion. The pin-load bench stepped IREF by 10 % either way at tt (`make integration`, @INTEG_RUN@) and read 918.3, 1019.5 and 1120.6 uA of full scale at 9, 10 and 11 uA, with the pin at 0.867, 0.894 and 0.921 V. Only the 10 uA point is held to the rows, and the full-scale row allows 972 to 1074 uA, so with the spread over the corners your reference must stay within about 3 % of 10 uA.
+Full scale follows IREF in proportion. The pin-load bench stepped IREF by 10 % either way at tt (`make integration`, on commit d2b53bc) and read 918.3, 1019.4 and 1120.5 uA of full scale at 9, 10 and 11 uA, with the pin at 0.867, 0.894 and 0.921 V. Only the 10 uA point is held to the rows, and the full-scale row allows 972 to 1074 uA, so with the spread over the corners your reference must stay within about 3 % of 10 uA.
 
 ### Power-up, clock and loads
 
@@ -177,37 +200,48 @@ The power-up bench ramps VDD, IREF and the data inputs together from 0 V over 1 
 
 | Input | Load at tt | Source in the benches |
 |---|---|---|
-| CLK | @CLK@ fF | 100 ohm, 0.2 ns edges |
-| D0 to D9 | @D@ fF | 100 ohm, 0.2 ns edges |
-| T0 to T4 | @T@ fF | 100 ohm to VSS or VDD |
+| CLK | 2.70 fF | 100 ohm, 0.2 ns edges |
+| D0 to D9 | 2.34 fF | 100 ohm, 0.2 ns edges |
+| T0 to T4 | 3.45 to 4.35 fF | 100 ohm to VSS or VDD |
 
-The loads are the larger of the clock-low and clock-high readings at 10 MHz from the pin-load bench (`make integration`, @INTEG_RUN@).
+The loads are the larger of the clock-low and clock-high readings at 10 MHz from the pin-load bench, which reads CLK, D0, D9, T0 and T4 (`make integration`, on commit d2b53bc).
 
 ### Supply current
 
-The supply current with random codes at 100 MS/s is nearly constant, because the outputs always carry full scale between them. From the power bench at each corner (`make integration`, @INTEG_RUN@):
+The supply current with random codes at 100 MS/s is nearly constant, because the outputs always carry full scale between them. From the power bench at each corner (`make integration`, on commit d2b53bc):
 
-@SUPPLY_TABLE@
+| Corner | Supply current | Power |
+|---|---|---|
+| tt | 1.600 mA | 2.880 mW |
+| ss_cold | 1.560 mA | 2.528 mW |
+| ff_hot | 1.681 mA | 3.329 mW |
+| ss_cold_low | 1.563 mA | 2.531 mW |
+
+Of this, 1.004 to 1.034 mA is the full scale that leaves through the outputs, and the rest is the bias, the references, A11, CM12, the OTA, the trim, the latches, the drivers and the clock buffer. The power row is held at tt alone, as the specification gives it.
 
 ## Plots
 
 ![DNL and INL of the model](pecarry_dnl_inl.png)
 
-DNL and INL over 1024 codes of the real-number model, endpoint line. Worst DNL -0.434 LSB at code 128, worst INL 0.383 LSB at code 31. Trim code 15 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1, by `make plots` on commit e68098e with local changes to the design notes only.
+DNL and INL over 1024 codes of the real-number model, endpoint line. Worst DNL -0.624 LSB at code 256, worst INL 0.452 LSB at code 63. Trim code 14 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1, by `make plots` on commit d2b53bc with local changes to the README and the datasheet only.
 
 ![Spectrum of the 9.9 MHz tone](pecarry_spectrum.png)
 
-Spectrum of the real-number model's output for a full-scale 9.9 MHz tone, 99 cycles in 1000 samples at 100 MS/s with a rectangular window, bins 1 to 500. SFDR 75.2 dBc, largest spur at 17.9 MHz. Trim code 15 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1, by `make plots` on commit e68098e with local changes to the design notes only.
+Spectrum of the real-number model's output for a full-scale 9.9 MHz tone, 99 cycles in 1000 samples at 100 MS/s with a rectangular window, bins 1 to 500. SFDR 70.3 dBc, largest spur at 49.5 MHz. Trim code 14 held from 25 C and 1.8 V. Made by the linearity bench at tt, mismatch sample 1, by `make plots` on commit d2b53bc with local changes to the README and the datasheet only.
 
 ![Full-scale step](pecarry_settling.png)
 
-Full-scale step from code 0 to 1023 after four full-scale toggles, differential output into 100 ohm per side and its error from the final value with the 0.5 LSB band. Settles in 2.96 ns. Made by the settling bench at tt with pecarry_lsb from the extracted layout and the other blocks from their schematics, by `make plots` on commit e68098e with local changes to the design notes only.
+Full-scale step from code 0 to 1023 after four full-scale toggles, differential output into 100 ohm per side and its error from the final value with the 0.5 LSB band. Settles in 1.60 ns. Made by the settling bench at tt with pecarry_lsb and pecarry_msb from their extracted layouts and the other blocks from their schematics, by `make plots` on commit d2b53bc with local changes to the README and the datasheet only.
 
 ![LSB core layout](pecarry_lsb_layout.png)
 
-Layout of the LSB core pecarry_lsb (253.60 um by 94.35 um), every level shown. Drawn from the GDS of `make layout` by `make plots` on commit e68098e.
+Layout of the LSB core pecarry_lsb (209.44 um by 47.22 um), every level shown. The unit array is on the left and CM12 with M1c and M2c on the right. Drawn from the GDS of `make layout` by `make plots` on commit d2b53bc.
 
-`make plots` makes the four pictures with tcl/plots.tcl and layout/render_png.py from one linearity run (two mismatch samples at tt, of which the plots take sample 1), one settling run at tt and the layout in build/layout.
+![A2 array layout](pecarry_msb_layout.png)
+
+Layout of the A2 array pecarry_msb (106.69 um by 363.27 um), every level shown, with the reference cascodes in the strips at the top and bottom. Drawn from the GDS of `make layout` by `make plots` on commit d2b53bc, and rendered again with its longer side at 1280 pixels.
+
+`make plots` makes the pictures with tcl/plots.tcl and layout/render_png.py from one linearity run (two mismatch samples at tt, of which the plots take sample 1), one settling run at tt and the layouts in build/layout.
 
 ## Limitations
 
