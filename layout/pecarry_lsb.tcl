@@ -3,6 +3,9 @@
 set top pecarry_lsb
 set out_dir build/layout
 
+# Read the paint helpers before leaving the project root, where make starts Magic
+source layout/paint.tcl
+
 # Start from an empty folder of this core's cells, so that Magic reads back no old .mag
 file delete -force $out_dir/$top
 file mkdir $out_dir/$top
@@ -47,43 +50,22 @@ set cap_space 0.3
 set cap_strap_width 0.5
 set gate_trunk_clearance 1.5
 
-# Paint in um, snapped to the 5 nm grid
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc via1_at {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2_at {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3_at {x y} {
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# Draw a tap strip along x or y with its contact, implant and metal1
-proc tap_strip {kind x0 y0 x1 y1} {
-    if {$kind eq "n"} {
-        set contact nsc
-        set implant nsd
-    } else {
-        set contact psc
-        set implant psd
+# Take a cascode's drain strips on metal1 to drain_end and its source strips,
+# doubled on metal2, to the line at line_y
+proc cascode_strips {x y strips bottom top drain_end line_y} {
+    set index 0
+    foreach strip $strips {
+        set sx [expr {$x + $strip}]
+        if {$index % 2} {
+            rect metal1 [expr {$sx - 0.115}] $drain_end [expr {$sx + 0.115}] $y
+        } else {
+            rect metal1 [expr {$sx - 0.16}] $bottom [expr {$sx + 0.16}] $top
+            rect via1 [expr {$sx - 0.13}] [expr {$bottom + 0.1}] [expr {$sx + 0.13}] [expr {$top - 0.1}]
+            rect metal2 [expr {$sx - 0.15}] [expr {$bottom + 0.05}] [expr {$sx + 0.15}] [expr {$line_y + 0.3}]
+            via2_at $sx $line_y
+        }
+        incr index
     }
-    rect $implant [expr {$x0 - 0.205}] [expr {$y0 - 0.205}] [expr {$x1 + 0.205}] [expr {$y1 + 0.205}]
-    rect $contact [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
-    rect li [expr {$x0 - 0.085}] [expr {$y0 - 0.165}] [expr {$x1 + 0.085}] [expr {$y1 + 0.165}]
-    rect mcon [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
-    rect metal1 [expr {$x0 - 0.145}] [expr {$y0 - 0.145}] [expr {$x1 + 0.145}] [expr {$y1 + 0.145}]
 }
 
 # Make one kit device cell and return its name
@@ -570,19 +552,7 @@ set m1c_pad [expr {$m1c_y + [dict get $m1c pad_contact]}]
 set m1c_pad_top [expr {$m1c_y + [dict get $m1c pad_metal]}]
 set m1c_bottom [expr {$m1c_y - $m1c_diff_half}]
 set m1c_top [expr {$m1c_y + $m1c_diff_half}]
-set strip_index 0
-foreach strip $m1c_strips {
-    set sx [expr {$m1c_x + $strip}]
-    if {$strip_index % 2} {
-        rect metal1 [expr {$sx - 0.115}] [expr {$bottom + 0.8}] [expr {$sx + 0.115}] $m1c_y
-    } else {
-        rect metal1 [expr {$sx - 0.16}] $m1c_bottom [expr {$sx + 0.16}] $m1c_top
-        rect via1 [expr {$sx - 0.13}] [expr {$m1c_bottom + 0.1}] [expr {$sx + 0.13}] [expr {$m1c_top - 0.1}]
-        rect metal2 [expr {$sx - 0.15}] [expr {$m1c_bottom + 0.05}] [expr {$sx + 0.15}] [expr {$d1_line_y + 0.3}]
-        via2_at $sx $d1_line_y
-    }
-    incr strip_index
-}
+cascode_strips $m1c_x $m1c_y $m1c_strips $m1c_bottom $m1c_top [expr {$bottom + 0.8}] $d1_line_y
 set m1c_first [expr {$m1c_x + [lindex $m1c_strips 0]}]
 set m1c_last [expr {$m1c_x + [lindex $m1c_strips end]}]
 gate_bar $m1c_first $m1c_last $m1c_pad_top
@@ -652,19 +622,7 @@ set m2c_bottom [expr {$m2c_y - $m2c_diff_half}]
 set m2c_top [expr {$m2c_y + $m2c_diff_half}]
 set m2c_pad_top [expr {$m2c_y + [dict get $m2c pad_metal]}]
 set top2_y [expr {$bottom + 1.2}]
-set strip_index 0
-foreach strip $m2c_strips {
-    set sx [expr {$m2c_x + $strip}]
-    if {$strip_index % 2} {
-        rect metal1 [expr {$sx - 0.115}] [expr {$top2_y - 0.3}] [expr {$sx + 0.115}] $m2c_y
-    } else {
-        rect metal1 [expr {$sx - 0.16}] $m2c_bottom [expr {$sx + 0.16}] $m2c_top
-        rect via1 [expr {$sx - 0.13}] [expr {$m2c_bottom + 0.1}] [expr {$sx + 0.13}] [expr {$m2c_top - 0.1}]
-        rect metal2 [expr {$sx - 0.15}] [expr {$m2c_bottom + 0.05}] [expr {$sx + 0.15}] [expr {$d2_bus_y + 0.3}]
-        via2_at $sx $d2_bus_y
-    }
-    incr strip_index
-}
+cascode_strips $m2c_x $m2c_y $m2c_strips $m2c_bottom $m2c_top [expr {$top2_y - 0.3}] $d2_bus_y
 set m2c_first [expr {$m2c_x + [lindex $m2c_strips 0]}]
 set m2c_last [expr {$m2c_x + [lindex $m2c_strips end]}]
 gate_bar $m2c_first $m2c_last $m2c_pad_top

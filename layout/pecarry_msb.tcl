@@ -3,6 +3,9 @@
 set top pecarry_msb
 set out_dir build/layout
 
+# Read the paint helpers before leaving the project root, where make starts Magic
+source layout/paint.tcl
+
 # Start from an empty folder of this core's cells, so that Magic reads back no old .mag
 file delete -force $out_dir/$top
 file mkdir $out_dir/$top
@@ -49,29 +52,6 @@ set track_pitch 0.6
 set track_half 0.16
 set trunk_pitch 0.7
 
-# Paint in um, snapped to the 5 nm grid
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc via1_at {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2_at {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3_at {x y} {
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
 # Drop from metal1 to metal3 with via2 offset in y from via1
 proc stack_m1_m3 {x y dy} {
     via1_at $x $y
@@ -86,22 +66,6 @@ proc vdd_drop {x1 x2 y} {
     rect metal1 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y + 0.2}]
     rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
     via2_at $x2 $y
-}
-
-# Draw a tap strip along x or y with its contact, implant and metal1
-proc tap_strip {kind x0 y0 x1 y1} {
-    if {$kind eq "n"} {
-        set contact nsc
-        set implant nsd
-    } else {
-        set contact psc
-        set implant psd
-    }
-    rect $implant [expr {$x0 - 0.205}] [expr {$y0 - 0.205}] [expr {$x1 + 0.205}] [expr {$y1 + 0.205}]
-    rect $contact [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
-    rect li [expr {$x0 - 0.085}] [expr {$y0 - 0.165}] [expr {$x1 + 0.085}] [expr {$y1 + 0.165}]
-    rect mcon [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
-    rect metal1 [expr {$x0 - 0.145}] [expr {$y0 - 0.145}] [expr {$x1 + 0.145}] [expr {$y1 + 0.145}]
 }
 
 # Make one kit device cell and return its name and size (um)
