@@ -146,7 +146,7 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
      - The drawn core was 23,927 um2 against the plan's 4,500. The device cells filled 31 % of the array region (each 2.8 um device row in 8.75 um of pitch), the 42-unit dummy ring took 26 % and the CM12 column 19 %.
      - costs area
      - The LSB core is redrawn from its placement table as 10 rows of 8 units, with gate lines over the devices, a cascode-sized dummy stub at each row end, one full dummy opposite bit 0, and CM12 folded between M1c and M2c. It measures 209.4 um by 46.1 um, or 9,653 um2. The A2 array is drawn as 7 columns by 5 rows with its reference cascodes in strips above and below, 38,757 um2 against the plan's 40,000.
-     - pecarry_lsb.area_um2 and pecarry_msb.area_um2 of the two cores' sign-off in the CI run of commit @CI@
+     - pecarry_lsb.area_um2 and pecarry_msb.area_um2 of the two cores' sign-off in the CI run of commit 6977f3d
    * - 28
      - Widening the placement table by two columns gave 3,320 DRC errors, because the array edge, trunks, taps, gate-line ends and capacitor bands were typed-in numbers and the routing offsets belonged to one unit size.
      - costs every later layout

@@ -29,50 +29,40 @@ To work on one bench, run it alone at one corner, for example `signoff sim signo
 
 ## Results
 
-The figures below are the worst over the corners and mismatch seeds of each row, as printed by `signoff run signoff/pecarry.toml` and `signoff run signoff/pecarry_lsb.toml` in the CI run of commit d3d6e1f (.ci/run on a clean clone, 1826 s). pecarry_lsb ended SIGNOFF PASS and pecarry SIGNOFF OPEN, because the headroom row is missed on CM12 inside the drawn core and stands in signoff/pending. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and the project's own ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each of their corners. The LSB core pecarry_lsb (A1, A11, CM12 and their decoupling) is simulated from its extracted layout in every row, and every other block from its schematic with junction areas and estimated wire loads. The Run column names the bench, and "(model)" marks the rows that the real-number model measures with its parameters from the transistors at the same corner and seed.
+The figures below are the worst over the corners and mismatch seeds of each row, as printed by `signoff run` on signoff/pecarry_lsb.toml, signoff/pecarry_msb.toml and signoff/pecarry.toml in the CI run of commit 6977f3d (.ci/run on a clean clone). pecarry_lsb and pecarry_msb ended SIGNOFF PASS. Every row of pecarry was met, and its faults group caught two of its three planted faults. The third, an A2 unit at half length, was planted in the schematic of the A2 array, which the whole-DAC benches no longer simulate, and it is now planted in both the drawing and the schematic. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and the project's own ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each of their corners. The LSB core pecarry_lsb (A1, A11, the A1 reference, CM12 and their decoupling) and the A2 array pecarry_msb are simulated from their extracted layouts in every row. The bias, the OTA, the trim, the switch pairs, the latches, the drivers and the clock buffer are simulated from their schematics with junction areas and estimated wire loads. The Run column names the bench, and "(model)" marks the rows that the real-number model measures with its parameters from the transistors at the same corner and seed.
 
 | Row | Worst | Where | Limit | Run |
 |---|---|---|---|---|
-| Whole DAC at 100 MS/s, settled error from the endpoint line (function_tt, function) | 0.111 LSB | ff_hot | at most 1.0 LSB | function |
-| Full-scale current from codes 0 and 1023 (full_scale, the project's own row) | 1004.3 to 1033.5 uA | | 972 to 1074 uA | function |
-| Spread of code 0 over its twelve visits (memory, the project's own row) | 0.047 LSB | ff_hot | at most 0.1 LSB | function |
-| Power-up settling after the 1 us ramp (startup) | 4.386 us | ff_hot | at most 10 us | startup |
-| Full scale after power-up, from its own operating point (startup_full_scale, the project's own row) | 1004.4 to 1033.5 uA | | 972 to 1074 uA | startup |
-| Major-carry DNL after trim, ten seeds (dnl_carry_trimmed) | 0.199 LSB | ss_cold, seed 5 | at most 0.7 LSB | linearity |
-| The same at 1.62 V and 110 C in each process (dnl_carry_trimmed_hot_low, the project's own row) | 0.207 LSB | ss, seed 1 | at most 0.7 LSB | linearity |
-| The same at ss_cold_low (dnl_carry_trimmed_low, the project's own row) | 0.165 LSB | ss_cold_low, seed 1 | at most 0.7 LSB | linearity |
-| Major-carry DNL before trim, ten seeds (dnl_carry_untrimmed, stretch) | 0.478 LSB | ss_cold, seed 10 | at most 1.0 LSB | linearity |
-| Full-scale step settling to 0.5 LSB after four full-scale toggles (settling) | 3.331 ns | ss_cold_low | at most 6.0 ns | settling |
-| Output error under a 50 mV, 10 MHz sine on VDD (supply_ripple) | 0.363 LSB | ss_cold_low | at most 0.5 LSB | ripple |
-| The same sine on VSS against the load ground (vss_ripple, the project's own row) | 0.361 LSB | ss_cold_low | at most 0.5 LSB | ripple |
-| Glitch area of the major carry, 511 to 512 and back at 100 MS/s (glitch, the project's own row) | 0.222 pV s | tt | at most 1.0 pV s | glitch |
-| Smallest Vds - Vdsat of the current path at codes 0 and 1023 (headroom, the project's own row, not met) | -0.0024 V | ff_hot | at least 0.05 V | headroom |
-| Phase margin of the CS2 equalising loop (ota_phase_margin) | 81.98 deg | ss_cold_low | at least 55 deg | ota_stb |
-| Power with random codes at 100 MS/s (power, tt only) | 2.873 mW | tt | at most 5.0 mW | power |
-| SFDR of a 10.16 MHz full-scale tone averaged over each clock period, nominal die (sfdr_transistors, the project's own row, tt only) | 70.80 dBc | tt | at least 60 dBc | tone |
-| The model's SFDR on the same tone and die against the transistors' (sfdr_model_agreement, the project's own row, tt only) | 1.620 dB | tt | at most 3.0 dB | tone (model) |
-| INL over all 1024 codes after trim, ten seeds (inl_trimmed) | 0.437 LSB | ss_cold, seed 1 | at most 1.0 LSB | linearity (model) |
-| Model against transistors on the carry before trim (model_carry_agreement) | 0.013 LSB | ff_hot, seed 3 | at most 0.2 LSB | linearity (model) |
-| SFDR of a 9.9 MHz full-scale tone (sfdr, stretch) | 61.69 dBc | ss_cold, seed 1 | at least 60 dBc | linearity (model) |
+| Whole DAC at 100 MS/s, settled error from the endpoint line (function_tt, function) | 0.062 LSB | ff_hot | at most 1.0 LSB | function |
+| Full-scale current from codes 0 and 1023 (full_scale, the project's own row) | 1004.9 to 1033.6 uA | | 972 to 1074 uA | function |
+| Spread of code 0 over its twelve visits (memory, the project's own row) | 0.019 LSB | ff_hot | at most 0.1 LSB | function |
+| Power-up settling after the 1 us ramp (startup) | 7.245 us | ss_cold | at most 10 us | startup |
+| Full scale after power-up, from its own operating point (startup_full_scale, the project's own row) | 1004.9 to 1033.6 uA | | 972 to 1074 uA | startup |
+| Major-carry DNL after trim, ten seeds (dnl_carry_trimmed) | 0.206 LSB | ss_cold, seed 5 | at most 0.7 LSB | linearity |
+| The same on the LSB core's own configuration (pecarry_lsb) | 0.224 LSB | ss_cold, seed 8 | at most 0.7 LSB | linearity |
+| The same on the A2 array's own configuration (pecarry_msb) | 0.156 LSB | ff_hot, seed 6 | at most 0.7 LSB | linearity |
+| The same at 1.62 V and 110 C in each process (dnl_carry_trimmed_hot_low, the project's own row) | 0.213 LSB | tt, seed 7 | at most 0.7 LSB | linearity |
+| The same at ss_cold_low (dnl_carry_trimmed_low, the project's own row) | 0.192 LSB | ss_cold_low, seed 5 | at most 0.7 LSB | linearity |
+| Major-carry DNL before trim, ten seeds (dnl_carry_untrimmed, stretch) | 0.520 LSB | ss_cold, seed 1 | at most 1.0 LSB | linearity |
+| Full-scale step settling to 0.5 LSB after four full-scale toggles (settling) | 2.035 ns | ff_hot | at most 6.0 ns | settling |
+| Output error under a 50 mV, 10 MHz sine on VDD (supply_ripple) | 0.361 LSB | ss_cold_low | at most 0.5 LSB | ripple |
+| The same sine on VSS against the load ground (vss_ripple, the project's own row) | 0.328 LSB | ss_cold_low | at most 0.5 LSB | ripple |
+| Glitch area of the major carry, 511 to 512 and back at 100 MS/s (glitch, the project's own row) | 0.406 pV s | tt | at most 1.0 pV s | glitch |
+| Smallest Vds - Vdsat of the current path at codes 0 and 1023 (headroom, the project's own row) | 0.0586 V | ff_hot | at least 0.05 V | headroom |
+| Phase margin of the CS2 equalising loop (ota_phase_margin) | 82.66 deg | ss_cold_low | at least 55 deg | ota_stb |
+| Power with random codes at 100 MS/s (power, tt only) | 2.879 mW | tt | at most 5.0 mW | power |
+| SFDR of a 10.16 MHz full-scale tone averaged over each clock period, nominal die (sfdr_transistors, the project's own row, tt and ff_hot) | 70.02 dBc | ff_hot | at least 60 dBc | tone |
+| The model's SFDR on the same tone and die against the transistors' (sfdr_model_agreement, the project's own row) | 1.93 dB | tt | at most 3.0 dB | tone (model) |
+| The transistor record less the static record of the same codes (dynamic_spur, the project's own row) | -75.80 dBc | ff_hot | at most -74 dBc | tone |
+| INL over all 1024 codes after trim, ten seeds (inl_trimmed) | 0.502 LSB | ss_cold, seed 1 | at most 1.0 LSB | linearity (model) |
+| Model against transistors on the carry before trim (model_carry_agreement) | 0.006 LSB | ff_hot, seed 2 | at most 0.2 LSB | linearity (model) |
+| SFDR of a 9.9 MHz full-scale tone (sfdr, stretch, not met) | 56.38 dBc | ss_cold, seed 8 | at least 60 dBc | linearity (model) |
 | Failed checks of the register logic's testbench around the model (logic_bench) | 0 | | 0 | logic_bench |
 | Outputs of the register logic unknown after reset (logic_reset) | 0 | | 0 | logic_reset |
 | Routing violations of the register logic in the stock flow (logic_route) | 0 | | 0 | logic_flow |
 | Worst setup or hold slack with a 5 % derate (logic_slack_slow, logic_slack_fast) | 0.822 ns slow, 0.295 ns fast | | at least 0 ns | logic_flow |
 
-The stretch SFDR row of the model reads 61.69 to 77.64 dBc over its 30 runs, inside its limit. The headroom figure is set by CM12's M1 and M2 inside the drawn LSB core, and every source, sink and cascode outside it keeps at least 0.059 V at the four corners (the per-block lines of the headroom bench in the same run). The drawn core passes both DRC decks with no error and matches its schematic in LVS. Its area is 23,927 um2 (253.6 um by 94.35 um), the figure pecarry_lsb.area_um2 of `signoff run signoff/pecarry_lsb.toml`, and a picture of it is kept in doc/. The crossings outside CI (low supply hot, and passives against transistors) are on the Crossings page in doc/, which `make crossings` writes. signoff/pending lists the headroom row and the open rows and parts of Pecarry12 (below). The datasheet in doc/ gives the pins, the operating conditions, these figures, the trim procedure, the area and the main plots.
-
-### Since that run
-
-The A2 reference cascodes are now 180 um by 2 um, the switches of bits 6 to 9 (pecarry_switchw) have their wells on VW, one lvt Vsg below VDD, and the trim accepts a measured step of 0.17 to 0.40 LSB. The tone bench now runs at tt and ff_hot and also judges the transistors against the static record of the same codes. The figures below come from single benches run alone on commit 0ebe535 (`signoff sim signoff/pecarry.toml BENCH --corner CORNER`), not from a CI run.
-
-| Figure | tt | ff_hot | Limit |
-|---|---|---|---|
-| Transistor SFDR (sfdr_transistors) | 70.64 dBc | 70.30 dBc | at least 60 dBc |
-| Model SFDR against the transistors' (sfdr_model_agreement) | 2.36 dB (model 68.28 dBc) | 0.20 dB (model 70.50 dBc) | at most 3.0 dB |
-| SFDR of the static record of the same codes | 70.01 dBc | 69.77 dBc | |
-| Dynamic spur, transistors less the static record (dynamic_spur) | -79.34 dBc | -75.26 dBc | at most -74 dBc |
-
-The A2 reference sources sit -9.59 mV (ff_hot), -0.86 mV (tt), +9.73 mV (ss_cold), +9.06 mV (ss_cold_low) and +2.84 mV (ff, 1.62 V, 110 C) of Vds from the unit sources (a2_reference_vds_offset_mv of the headroom bench). Full scale was 1019.4, 1004.9, 1033.7 and 1006.4 uA at tt, ss_cold, ff_hot and ss_cold_low (function bench), and the datasheet gives it against the current that reaches IREF. The glitch area is 0.080 to 0.136 pV s over the four corners (glitch bench), and full-scale settling takes 1.43 ns at ss_cold_low (settling bench, 3.43 ns before the switch wells). `make trim-seeds` on the same commit passed all 200 dice, with every trimmed carry within 0.149 LSB.
+The stretch SFDR row of the model reads 56.38 to 77.29 dBc over its 30 runs, with 4 below its limit. It gates nothing. The headroom figure is set by the A2 reference sources at ff_hot, and CM12 keeps 0.075 V or more at every corner since M1c was widened. Both drawn cores pass both DRC decks with no error and match their schematics in LVS. The LSB core measures 209.44 um by 47.22 um (9,890 um2) and the A2 array 106.69 um by 363.27 um (38,757 um2), the figures pecarry_lsb.area_um2 and pecarry_msb.area_um2 of their sign-off, and pictures of both are kept in doc/. The crossings outside CI are on the Crossings page in doc/, which `make crossings` writes on an earlier commit. signoff/pending lists the trim units that are not drawn and the open rows and parts of Pecarry12 (below). The datasheet in doc/ gives the pins, the operating conditions, these figures, the trim procedure, the tester's readings, the Integration section for placing the macro, and the main plots.
 
 ## Pecarry12
 

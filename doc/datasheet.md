@@ -56,48 +56,49 @@ A code loaded on rising edge n leaves pecarry_ctrl on the falling edge that foll
 
 ## Electrical characteristics
 
-The figures below are the worst over the corners and mismatch seeds of each row, from `signoff run signoff/pecarry.toml` in the CI run of commit d3d6e1f (.ci/run on a clean clone, SIGNOFF OPEN with the headroom row pending). The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each corner they list. In the Source column, "transistors" means the whole current path in ngspice with the LSB core from its extracted layout and every other block from its schematic with junction areas and estimated wire loads, and "model" means the real-number model with its parameters from the transistors at the same corner and seed.
+The figures below are the worst over the corners and mismatch seeds of each row, from `signoff run signoff/pecarry.toml` in the CI run of commit 6977f3d (.ci/run on a clean clone). The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each corner they list. In the Source column, "transistors" means the whole current path in ngspice with the LSB core and the A2 array from their extracted layouts and every other block from its schematic with junction areas and estimated wire loads, and "model" means the real-number model with its parameters from the transistors at the same corner and seed.
 
 | Parameter | Conditions | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
 | Resolution | | | 10 bits | | |
-| Full-scale current | codes 0 and 1023, 100 ohm per side | 972 to 1074 uA | 1004.3 to 1033.5 uA | | transistors, function bench |
-| Settled output error from the endpoint line | 32 codes at 100 MS/s | at most 1.0 LSB | 0.111 LSB | ff_hot | transistors, function bench |
-| Spread of code 0 over its twelve visits | 100 MS/s | at most 0.1 LSB | 0.047 LSB | ff_hot | transistors, function bench |
-| Major-carry DNL after trim | trim code held from 25 C and 1.8 V | at most 0.7 LSB | 0.199 LSB | ss_cold, seed 5 | transistors, linearity bench |
-| Major-carry DNL after trim | 1.62 V and 110 C, each process | at most 0.7 LSB | 0.207 LSB | ss, seed 1 | transistors, linearity bench |
-| Major-carry DNL after trim | ss_cold_low | at most 0.7 LSB | 0.165 LSB | ss_cold_low, seed 1 | transistors, linearity bench |
-| Major-carry DNL before trim (stretch) | trim code 16 | at most 1.0 LSB | 0.478 LSB | ss_cold, seed 10 | transistors, linearity bench |
-| INL over all 1024 codes after trim | endpoint line | at most 1.0 LSB | 0.437 LSB | ss_cold, seed 1 | model, linearity bench |
-| Model against transistors, carry before trim | each corner | at most 0.2 LSB | 0.013 LSB | ff_hot, seed 3 | model and transistors, linearity bench |
-| Major-carry glitch area | 511 to 512 and back at 100 MS/s, after a full-scale history | at most 1.0 pV s | 0.222 pV s | tt | transistors, glitch bench |
-| SFDR | 10.16 MHz full-scale tone, 13 cycles in 128 samples, each averaged over its clock period, nominal die | at least 60 dBc | 70.80 dBc | tt | transistors, tone bench |
-| SFDR, model against transistors | the same tone, codes and die | at most 3.0 dB | 1.620 dB | tt | model and transistors, tone bench |
-| SFDR (stretch) | 9.9 MHz full-scale tone at 100 MS/s, first Nyquist zone | at least 60 dBc | 61.69 dBc | ss_cold, seed 1 | model, linearity bench |
-| Full-scale step settling to 0.5 LSB | from the clock edge, after four full-scale toggles | at most 6.0 ns | 3.331 ns | ss_cold_low | transistors, settling bench |
-| Output error under supply ripple | 50 mV peak-to-peak 10 MHz sine on VDD, code 1023 | at most 0.5 LSB | 0.363 LSB | ss_cold_low | transistors, ripple bench |
-| Output error under ground ripple | the same sine on VSS against the load ground, VDD held | at most 0.5 LSB | 0.361 LSB | ss_cold_low | transistors, ripple bench |
-| Smallest Vds - Vdsat of the current path (not met) | codes 0 and 1023, trim code 16 | at least 0.05 V | -0.0024 V | ff_hot | transistors, headroom bench |
-| Phase margin of the CS2 equalising loop | | at least 55 deg | 81.98 deg | ss_cold_low | transistors, ota_stb bench |
-| Power-up time | full scale within 0.5 LSB after the 1 us supply ramp | at most 10 us | 4.386 us | ff_hot | transistors, startup bench |
-| Full scale after power-up | from its own operating point | 972 to 1074 uA | 1004.4 to 1033.5 uA | | transistors, startup bench |
-| Supply power | random codes at 100 MS/s, tt only | at most 5.0 mW | 2.873 mW | tt | transistors, power bench |
+| Full-scale current | codes 0 and 1023, 100 ohm per side | 972 to 1074 uA | 1004.9 to 1033.6 uA | | transistors, function bench |
+| Settled output error from the endpoint line | 32 codes at 100 MS/s | at most 1.0 LSB | 0.062 LSB | ff_hot | transistors, function bench |
+| Spread of code 0 over its twelve visits | 100 MS/s | at most 0.1 LSB | 0.019 LSB | ff_hot | transistors, function bench |
+| Major-carry DNL after trim | trim code held from 25 C and 1.8 V | at most 0.7 LSB | 0.206 LSB | ss_cold, seed 5 | transistors, linearity bench |
+| Major-carry DNL after trim | 1.62 V and 110 C, each process | at most 0.7 LSB | 0.213 LSB | tt, seed 7 | transistors, linearity bench |
+| Major-carry DNL after trim | ss_cold_low | at most 0.7 LSB | 0.192 LSB | ss_cold_low, seed 5 | transistors, linearity bench |
+| Major-carry DNL before trim (stretch) | trim code 16 | at most 1.0 LSB | 0.520 LSB | ss_cold, seed 1 | transistors, linearity bench |
+| INL over all 1024 codes after trim | endpoint line | at most 1.0 LSB | 0.502 LSB | ss_cold, seed 1 | model, linearity bench |
+| Model against transistors, carry before trim | each corner | at most 0.2 LSB | 0.006 LSB | ff_hot, seed 2 | model and transistors, linearity bench |
+| Major-carry glitch area | 511 to 512 and back at 100 MS/s, after a full-scale history | at most 1.0 pV s | 0.406 pV s | tt | transistors, glitch bench |
+| SFDR | 10.16 MHz full-scale tone, 13 cycles in 128 samples, each averaged over its clock period, nominal die, tt and ff_hot | at least 60 dBc | 70.02 dBc | ff_hot | transistors, tone bench |
+| SFDR, model against transistors | the same tone, codes and die | at most 3.0 dB | 1.93 dB | tt | model and transistors, tone bench |
+| Dynamic spur | the same tone, transistors less the static record of the same codes | at most -74 dBc | -75.80 dBc | ff_hot | transistors, tone bench |
+| SFDR (stretch, not met) | 9.9 MHz full-scale tone at 100 MS/s, first Nyquist zone | at least 60 dBc | 56.38 dBc | ss_cold, seed 8 | model, linearity bench |
+| Full-scale step settling to 0.5 LSB | from the clock edge, after four full-scale toggles | at most 6.0 ns | 2.035 ns | ff_hot | transistors, settling bench |
+| Output error under supply ripple | 50 mV peak-to-peak 10 MHz sine on VDD, code 1023 | at most 0.5 LSB | 0.361 LSB | ss_cold_low | transistors, ripple bench |
+| Output error under ground ripple | the same sine on VSS against the load ground, VDD held | at most 0.5 LSB | 0.328 LSB | ss_cold_low | transistors, ripple bench |
+| Smallest Vds - Vdsat of the current path | codes 0 and 1023, trim code 16 | at least 0.05 V | 0.0586 V | ff_hot | transistors, headroom bench |
+| Phase margin of the CS2 equalising loop | | at least 55 deg | 82.66 deg | ss_cold_low | transistors, ota_stb bench |
+| Power-up time | full scale within 0.5 LSB after the 1 us supply ramp | at most 10 us | 7.245 us | ss_cold | transistors, startup bench |
+| Full scale after power-up | from its own operating point | 972 to 1074 uA | 1004.9 to 1033.6 uA | | transistors, startup bench |
+| Supply power | random codes at 100 MS/s, tt only | at most 5.0 mW | 2.879 mW | tt | transistors, power bench |
 | pecarry_ctrl, failed checks of its testbench around the model | | 0 | 0 | | Icarus, logic_bench |
 | pecarry_ctrl, outputs unknown after reset | | 0 | 0 | | Icarus, logic_reset |
 | pecarry_ctrl, routing violations | stock OpenROAD flow on sky130hd | 0 | 0 | | logic_flow |
 | pecarry_ctrl, worst setup or hold slack | ss 100 C 1.60 V, 5 % derate | at least 0 ns | 0.822 ns | | logic_flow |
 | pecarry_ctrl, worst setup or hold slack | ff -40 C 1.95 V, 5 % derate | at least 0 ns | 0.295 ns | | logic_flow |
 
-The drawn LSB core passes both DRC decks with no error and matches its schematic in LVS (`signoff run signoff/pecarry_lsb.toml`, SIGNOFF PASS in the same CI run). The stretch rows are printed and gate nothing. The headroom row is missed only on CM12 inside the drawn core (see Limitations). Noise is not given, because ngspice has no periodic noise analysis.
+Both drawn cores pass both DRC decks with no error and match their schematics in LVS (`signoff run signoff/pecarry_lsb.toml` and `signoff run signoff/pecarry_msb.toml`, SIGNOFF PASS in the same CI run). Their own carry rows on the extracted cores read 0.224 LSB (LSB core, ss_cold, seed 8) and 0.156 LSB (A2 array, ff_hot, seed 6). The stretch rows are printed and gate nothing. The stretch SFDR of the model is below 60 dBc on 4 of its 30 runs, from 56.38 dBc. Noise is not given, because ngspice has no periodic noise analysis.
 
 ### Dynamic linearity
 
-The tone bench also plays its codes through the static bit weights of the same die, fitted to the transistor record by a least-squares gain and offset. The ideal 10-bit codes give 69.98 dBc on this record, so the transistor SFDR is judged against that static record, and the largest spur of the transistor record less the static record is the dynamic spur. Its row (dynamic_spur, at most -74 dBc) is met at tt and ff_hot. The charge of the bit nodes of bits 6 to 9, which follow the outputs through the on switches, sets it; those switches have their wells on a line one lvt Vsg below VDD, which cuts the following at ff_hot. The figures are from the tone bench run alone on commit 0ebe535.
+The tone bench also plays its codes through the static bit weights of the same die, fitted to the transistor record by a least-squares gain and offset. The ideal 10-bit codes give 69.98 dBc on this record, so the transistor SFDR is judged against that static record, and the largest spur of the transistor record less the static record is the dynamic spur. Its row (dynamic_spur, at most -74 dBc) is met at tt and ff_hot. The charge of the bit nodes of bits 6 to 9, which follow the outputs through the on switches, sets it; those switches have their wells on a line one lvt Vsg below VDD, which cuts the following at ff_hot. The figures are from the tone bench in the CI run of commit 6977f3d.
 
 | Corner | Transistor SFDR | Static record SFDR | Model SFDR | Dynamic spur |
 |---|---|---|---|---|
-| tt | 70.64 dBc | 70.01 dBc | 68.28 dBc | -79.34 dBc |
-| ff_hot | 70.30 dBc | 69.77 dBc | 70.50 dBc | -75.26 dBc |
+| tt | 70.53 dBc | 70.02 dBc | 68.61 dBc | -79.79 dBc |
+| ff_hot | 70.02 dBc | 69.79 dBc | 70.33 dBc | -75.80 dBc |
 
 ## Trim procedure
 
@@ -133,9 +134,9 @@ Codes reach the macro through pecarry_ctrl. Assert code_load with the code on co
 |---|---|
 | New code on D | 1 us |
 | New trim code on T | 10 us |
-| Power-up, supply and IREF within their ranges | 10 us |
+| Power-up, supply and IREF within their ranges | 15 us |
 
-A full-scale step settles to 0.5 LSB within 3.4 ns at every corner (settling bench), so the 1 us after a code change leaves a wide margin for the meter. No bench times a trim change. The trim current enters the CM12 input and moves CS2 through the equalising loop, which settles the whole bias within 4.4 us of power-up (startup bench), so 10 us is taken for a trim change too.
+A full-scale step settles to 0.5 LSB within 2.1 ns at every corner (settling bench), so the 1 us after a code change leaves a wide margin for the meter. No bench times a trim change. The trim current enters the CM12 input and moves CS2 through the equalising loop, which settles the whole bias within 7.2 us of power-up (startup bench), so 10 us is taken for a trim change too.
 
 pecarry_ctrl resets the trim to 16 with rst_n, and the macro keeps no code of its own. Store the chosen code in your own non-volatile memory, for example fuses beside the macro, and load it through trim_load after every reset.
 
@@ -155,7 +156,7 @@ The macro is placed as one block on VDD and VSS, beside pecarry_ctrl in the digi
 | pecarry_msb | 106.69 um by 363.27 um | 38,757 um2 | A2, the A2 reference, dummies and the TOP2 and VBPC capacitors |
 | the rest (estimate) | | about 6,000 um2 | switches, latches, drivers, clock buffer, bias, OTA, trim and the VW line, from the device areas of their schematics |
 
-The drawn areas are the figures pecarry_lsb.area_um2 and pecarry_msb.area_um2 of @AREA_RUN@. The whole macro is estimated at about 55,000 um2 (0.055 mm2) before the wiring between its blocks, against the plan's 0.08 mm2.
+The drawn areas are the figures pecarry_lsb.area_um2 and pecarry_msb.area_um2 of the two cores' sign-off in the CI run of commit 6977f3d. The whole macro is estimated at about 55,000 um2 (0.055 mm2) before the wiring between its blocks, against the plan's 0.08 mm2.
 
 ### Pins of the drawn cores
 
@@ -188,15 +189,20 @@ pecarry_msb spans x from -11.17 to 95.52 and y from -48.68 to 314.59. Every pin 
 
 ### Reference current
 
-IREF takes 10 uA from your reference into an NMOS diode, so the pin sits about 0.9 V above VSS. The benches feed it from an ideal 10 uA source with a 20 Mohm shunt and 0.5 pF to VSS, and the shunt takes 42 to 47 nA at the pin voltage. The table gives the pin voltage and full scale against the current that reaches IREF at each corner, from the function bench in @REF_RUN@. If your reference has a finite output impedance, full scale moves with the pin voltage by the same ratio.
+IREF takes 10 uA from your reference into an NMOS diode, so the pin sits about 0.9 V above VSS. The benches feed it from an ideal 10 uA source with a 20 Mohm shunt and 0.5 pF to VSS, and the shunt takes 42 to 47 nA at the pin voltage. The table gives the pin voltage and full scale against the current that reaches IREF at each corner, from the function bench in the CI run of commit 6977f3d. If your reference has a finite output impedance, full scale moves with the pin voltage by the same ratio.
 
-@REF_TABLE@
+| Corner | IREF pin | Current into IREF | Full scale | Full scale over IREF |
+|---|---|---|---|---|
+| tt | 0.895 V | 9.955 uA | 1019.4 uA | 102.4 |
+| ss_cold | 0.948 V | 9.953 uA | 1004.9 uA | 101.0 |
+| ff_hot | 0.839 V | 9.958 uA | 1033.6 uA | 103.8 |
+| ss_cold_low | 0.900 V | 9.955 uA | 1006.4 uA | 101.1 |
 
 Full scale follows IREF in proportion. The pin-load bench stepped IREF by 10 % either way at tt (`make integration`, on commit d2b53bc) and read 918.3, 1019.4 and 1120.5 uA of full scale at 9, 10 and 11 uA, with the pin at 0.867, 0.894 and 0.921 V. Only the 10 uA point is held to the rows, and the full-scale row allows 972 to 1074 uA, so with the spread over the corners your reference must stay within about 3 % of 10 uA.
 
 ### Power-up, clock and loads
 
-The power-up bench ramps VDD, IREF and the data inputs together from 0 V over 1 us, gives four clock edges from 1.005 us and then stops the clock low. Full scale is within 0.5 LSB of its final value @STARTUP@ after the ramp ends. No other order of the supply, the reference and the clock has been simulated. The clock may stop at either level, because every latch holds its state with keepers, and the output keeps the last sampled code.
+The power-up bench ramps VDD, IREF and the data inputs together from 0 V over 1 us, gives four clock edges from 1.005 us and then stops the clock low. Full scale is within 0.5 LSB of its final value 5.5 to 7.2 us after the ramp ends over the four corners (startup bench in the CI run of commit 6977f3d), against the 10 us of the specification. No other order of the supply, the reference and the clock has been simulated. The clock may stop at either level, because every latch holds its state with keepers, and the output keeps the last sampled code.
 
 | Input | Load at tt | Source in the benches |
 |---|---|---|
@@ -245,10 +251,10 @@ Layout of the A2 array pecarry_msb (106.69 um by 363.27 um), every level shown, 
 
 ## Limitations
 
-The LSB core and the A2 array are drawn, and the benches simulate both from their extraction. Every other block is simulated from its schematic with junction areas and estimated wire loads. The figures of this datasheet come from the CI run of commit d3d6e1f, before the A2 array was drawn. On its extraction at tt, supply ripple reads 0.273 LSB against 0.251 on the schematic and start-up 6.07 us against 4.98 us, mostly for the VBPC plates over the array (ripple and startup benches on commit d2a81df), and the headroom bench stops before its figure, because it expects one device for each A2 reference cascode and the extraction holds each as its 20 fingers. ngspice has no periodic noise analysis, and no noise figure is given. The resistance of the CM12 source straps is a hand estimate of 0.27 ohm (about 0.007 LSB of carry), because the extraction holds capacitance only.
+The LSB core and the A2 array are drawn, and every bench simulates both from their extraction. The bias, the OTA, the trim, the switch pairs with the VW line, the latches, the drivers and the clock buffer are still simulated from their schematics with junction areas and estimated wire loads. The extraction holds capacitance only, so the resistance of the CM12 source straps is a hand estimate of 0.27 ohm (about 0.007 LSB of carry). ngspice has no periodic noise analysis, and no noise figure is given.
 
-CM12's M1 and M2 in the drawn LSB core run close to triode, 0.012 V above Vdsat at tt and -0.002 V at ff_hot, so the headroom row of 50 mV is not met there and stands in signoff/pending. Every other source, sink and cascode of the current path keeps at least 50 mV at every corner.
+The trim's 17 A1-type sources and its zero point are not drawn, so their match to A1 rests on placement outside the common-centroid array of the LSB core. The VBPC line of the A2 array has only the generator's smallest plate over each unit, 1.62 pF in all, because VBPC starts up through the 4 uA of the bias and each picofarad on it lengthens power-up by about 0.5 us. Power-up takes 5.5 to 7.2 us with both cores drawn, against 4.4 to 5.1 us before, inside the 10 us of the specification. The glitch area rose from 0.08 to 0.14 pV s to 0.32 to 0.41 pV s with the cores extracted, against a limit of 1.0 pV s.
 
-The A2 reference sources sit -9.6 to +9.7 mV of Vds from the unit sources over the four corners (headroom bench on commit 0ebe535). The part that the 25 C trim can't remove moves the trimmed carry by a few hundredths of an LSB. The model lacks the dynamic spur of the bit nodes; its SFDR stays within 2.36 dB of the transistors' at tt and 0.20 dB at ff_hot.
+The A2 reference sources sit -9.51 to +9.99 mV of Vds from the unit sources over the four corners (headroom bench in the CI run of commit 6977f3d). The part that the 25 C trim can't remove moves the trimmed carry by a few hundredths of an LSB. The model lacks the dynamic spur of the bit nodes, and its SFDR stays within 1.93 dB of the transistors' at tt and 0.31 dB at ff_hot.
 
-The model has no feedthrough term. Before a large step the transistors' output moves the wrong way for about 0.1 ns, by about 6 % of a full-scale step (6.5 % in the step deck of tt seed 1 in the CI run of commit d3d6e1f), as the switch gates couple into the outputs. The 9.9 MHz SFDR of the stretch row comes from the model at every corner and seed, while the transistor SFDR is measured on the tone bench at tt on the nominal die alone. The glitch row runs without mismatch.
+The model has no feedthrough term. Before a large step the transistors' output moves the wrong way for about 0.1 ns, by about 6 % of a full-scale step, as the switch gates couple into the outputs. The 9.9 MHz SFDR of the stretch row comes from the model at every corner and seed, while the transistor SFDR is measured on the tone bench on the nominal die alone, at tt and ff_hot. The glitch row runs without mismatch.
