@@ -231,7 +231,7 @@ proc ::trim_seeds::page {dice command {commit ""}} {
     lappend lines ""
     lappend lines "# Production trim over $total seeds"
     lappend lines ""
-    lappend lines "The production trim procedure (tcl/trim_procedure.tcl) ran on $total mismatch seeds of the static current path at the [join $corners {, }] corner. Each die was trimmed at $conditions in a separate ngspice run. The LSB core is simulated from its extracted layout, because the configuration gives its layout, and every other block from its schematic. The seeds are [lindex $seeds 0] to [lindex $seeds end], one for each signoff sample, and the runs were made[CommitText $commit] with this command:"
+    lappend lines "The production trim procedure (tcl/trim_procedure.tcl) ran on $total mismatch seeds of the static current path at the [join $corners {, }] corner. Each die was trimmed at $conditions in a separate ngspice run. The LSB core and the A2 array are simulated from their extracted layouts, because the configuration gives their layouts, and every other block from its schematic. The seeds are [lindex $seeds 0] to [lindex $seeds end], one for each signoff sample, and the runs were made[CommitText $commit] with this command:"
     lappend lines ""
     lappend lines "    $command"
     lappend lines ""

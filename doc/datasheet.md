@@ -122,7 +122,7 @@ A missing or garbled reading rejects the die at once. The procedure logs every r
 | REJECT_FINAL | the final carry exceeds 0.7 LSB |
 | REJECT_READING | a reading is missing or garbled |
 
-`make trim-seeds` runs the procedure on 200 fixed mismatch seeds at tt. On commit 302d8e7 every one of the 200 dice passed, 71 at code 16, 125 after one pass and 4 after two, with codes from 12 to 20. The untrimmed carry read at 25 C reached 0.911 LSB (seed 132), and every trimmed carry stayed within 0.150 LSB. The step measured by a second pass ran from 0.220 to 0.324 LSB1 a code over the 129 dice that took a pass. The window of 0.17 to 0.40 is no narrower, because a move from code 16 to 15 swaps the top trim bit for the four lower bits and so carries their mismatch, and it still rejects a dead, reversed, halved or doubled step. The Production trim page in doc/ keeps that run, with the bins and the readings of every die.
+`make trim-seeds` runs the procedure on 200 fixed mismatch seeds at tt. On commit 6b13d3d, with both cores extracted, every one of the 200 dice passed, 73 at code 16, 122 after one pass and 5 after two, with codes from 13 to 19. The untrimmed carry read at 25 C reached 0.785 LSB (seed 101), and every trimmed carry stayed within 0.145 LSB. The step measured by a second pass ran from 0.226 to 0.306 LSB1 a code over the 127 dice that took a pass. The window of 0.17 to 0.40 is no narrower, because a move from code 16 to 15 swaps the top trim bit for the four lower bits and so carries their mismatch, and it still rejects a dead, reversed, halved or doubled step. The Production trim page in doc/ keeps that run, with the bins and the readings of every die.
 
 ## Trimming on a tester
 
@@ -253,8 +253,8 @@ Layout of the A2 array pecarry_msb (106.69 um by 363.27 um), every level shown, 
 
 The LSB core and the A2 array are drawn, and every bench simulates both from their extraction. The bias, the OTA, the trim, the switch pairs with the VW line, the latches, the drivers and the clock buffer are still simulated from their schematics with junction areas and estimated wire loads. The extraction holds capacitance only, so the resistance of the CM12 source straps is a hand estimate of 0.27 ohm (about 0.007 LSB of carry). ngspice has no periodic noise analysis, and no noise figure is given.
 
-The trim's 17 A1-type sources and its zero point are not drawn, so their match to A1 rests on placement outside the common-centroid array of the LSB core. The VBPC line of the A2 array has only the generator's smallest plate over each unit, 1.62 pF in all, because VBPC starts up through the 4 uA of the bias and each picofarad on it lengthens power-up by about 0.5 us. Power-up takes 5.5 to 7.2 us with both cores drawn, against 4.4 to 5.1 us before, inside the 10 us of the specification. The glitch area rose from 0.08 to 0.14 pV s to 0.32 to 0.41 pV s with the cores extracted, against a limit of 1.0 pV s.
+The trim's 17 A1-type sources and its zero point are not drawn, so their match to A1 rests on placement outside the common-centroid array of the LSB core. The VBPC line of the A2 array has only the generator's smallest plate over each unit, 1.62 pF in all, because VBPC starts up through the 4 uA of the bias and each picofarad on it lengthens power-up by about 0.5 us. Power-up takes 5.5 to 7.2 us with both cores drawn (CI run of commit 6977f3d), against at most 5.05 us with the A2 array on its schematic (CI run of commit 02ed064), inside the 10 us of the specification. The glitch area rose from 0.08 to 0.14 pV s in that earlier run to 0.32 to 0.41 pV s with both cores extracted, against a limit of 1.0 pV s.
 
 The A2 reference sources sit -9.51 to +9.99 mV of Vds from the unit sources over the four corners (headroom bench in the CI run of commit 6977f3d). The part that the 25 C trim can't remove moves the trimmed carry by a few hundredths of an LSB. The model lacks the dynamic spur of the bit nodes, and its SFDR stays within 1.93 dB of the transistors' at tt and 0.31 dB at ff_hot.
 
-The model has no feedthrough term. Before a large step the transistors' output moves the wrong way for about 0.1 ns, by about 6 % of a full-scale step, as the switch gates couple into the outputs. The 9.9 MHz SFDR of the stretch row comes from the model at every corner and seed, while the transistor SFDR is measured on the tone bench on the nominal die alone, at tt and ff_hot. The glitch row runs without mismatch.
+The model has no feedthrough term. Before a large step the transistors' output moves the wrong way for about 0.1 ns, by about 6 % of a full-scale step (6.5 % in the step deck of tt seed 1 in the CI run of commit d3d6e1f, before the cores were redrawn), as the switch gates couple into the outputs. The 9.9 MHz SFDR of the stretch row comes from the model at every corner and seed, while the transistor SFDR is measured on the tone bench on the nominal die alone, at tt and ff_hot. The glitch row runs without mismatch.

@@ -227,3 +227,7 @@ The first drawing gave every A2 unit two TOP2 plates of 11.6 um by 26 um and a V
 ## Headroom bench stops on the drawn A2 reference cascodes
 
 With the A2 array extracted, the headroom bench finds its 4 reference and 31 unit sources and reads every device, and then stops with "160 readings of the A2 reference cascodes at codes 0 and 1023, not 8" (`signoff sim signoff/pecarry.toml headroom --corner tt`, commit d2a81df). Each reference cascode is 180 um wide, above the 100 um widest finger of the kit's models, so it is drawn as 20 fingers of 9 um, and the extraction lists every finger as a device of its own. The bench expected one device a cascode. It now asks only that every reference source node has a cascode reading at each code, and takes the worst finger. On the same commit with the LSB core redrawn, the bench gives 0.0758 V at tt, set by CM12, with the A2 reference offset at -0.68 mV and the worst A2 device 0.105 V above Vdsat (`signoff sim signoff/pecarry.toml headroom --corner tt`, merge commit 91b84a0 with the bench change).
+
+## Planted A2 fault lost once the array was extracted
+
+The CI run of commit 6977f3d met every row of pecarry, but its faults group caught only two of three faults. The fault that must move a figure of the model, the third A2 unit of bit 8 at half its length, patched spice/pecarry_msb.spice, and the whole-DAC benches now simulate the A2 array from its extraction, so inl_trimmed did not move. The patch now draws that unit at half length in layout/pecarry_msb.tcl as well, with its drain strip where the other units have theirs and five metal1 straps from its source strip to the VDD sheet, and the fault rebuilds the layout. The schematic and the drawing agree, so LVS passes and the row must catch it. `signoff run signoff/pecarry.toml --only faults` on the tree of commit 6b13d3d read 22.94 to 23.71 LSB of inl_trimmed over the 30 runs of that fault (the run was stopped before its clean rows ended, so its verdict is taken from CI).
