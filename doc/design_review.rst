@@ -145,12 +145,12 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 27
      - The drawn core was 23,927 um2 against the plan's 4,500. The device cells filled 31 % of the array region (each 2.8 um device row in 8.75 um of pitch), the 42-unit dummy ring took 26 % and the CM12 column 19 %.
      - costs area
-     - The LSB core is redrawn from its placement table as 10 rows of 8 units, with gate lines over the devices, a cascode-sized dummy stub at each row end, one full dummy opposite bit 0, and CM12 folded between M1c and M2c. It measures 209.4 um by 46.1 um, or 9,653 um2. The A2 array is drawn as 7 columns by 5 rows with its reference cascodes in strips above and below, 38,757 um2 against the plan's 40,000.
+     - The LSB core is redrawn from its placement table as 10 rows of 8 units, with gate lines over the devices, a cascode-sized dummy stub at each row end, one full dummy opposite bit 0, and CM12 folded between M1c and M2c. It measures 209.44 um by 47.22 um, or 9,890 um2, with its n-wells reaching 0.6 um into the channels (row 30). The A2 array is drawn as 7 columns by 5 rows with its reference cascodes in strips above and below, 38,757 um2 against the plan's 40,000.
      - pecarry_lsb.area_um2 and pecarry_msb.area_um2 of the two cores' sign-off in the CI run of commit 6977f3d
    * - 28
      - Widening the placement table by two columns gave 3,320 DRC errors, because the array edge, trunks, taps, gate-line ends and capacitor bands were typed-in numbers and the routing offsets belonged to one unit size.
      - costs every later layout
-     - Both scripts take every position from the table's size and from geometry read out of the generated cells. The LSB core drawn from a table with a dummy column added at each side (11,198 um2) and from a reordered table gives no DRC error in Magic or KLayout and matches in LVS, the wide one against a schematic that adds the capacitors over its two dummy columns.
+     - Both scripts take every position from the table's size and from geometry read out of the generated cells. The LSB core drawn from a table with a dummy column added at each side (11,473 um2) and from a reordered table gives no DRC error in Magic or KLayout and matches in LVS, the wide one against a schematic that adds the capacitors over its two dummy columns.
      - `make layout-variant` with tests/cases/lsb_placement_wide.txt and tests/cases/lsb_placement_reordered.txt, then `signoff run tests/cases/lsb_variant_wide.toml --only drawn` and lsb_variant_reordered.toml, outside CI (run on commit df5309e)
    * - 29
      - TOP1 ran beside X4 along the whole array: 55.5 fF, 45 % of X4's wiring. A 9.3 mV step of X4 moved TOP1 by 62 uV and TOP2 by about 0.025 LSB.
