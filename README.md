@@ -29,7 +29,7 @@ To work on one bench, run it alone at one corner, for example `signoff sim signo
 
 ## Results
 
-The figures below are the worst over the corners and mismatch seeds of each row, as printed by `signoff run` on signoff/pecarry_lsb.toml, signoff/pecarry_msb.toml and signoff/pecarry.toml in the CI run of commit 6977f3d (.ci/run on a clean clone). pecarry_lsb and pecarry_msb ended SIGNOFF PASS. Every row of pecarry was met, and its faults group caught two of its three planted faults. The third, an A2 unit at half length, was planted in the schematic of the A2 array, which the whole-DAC benches no longer simulate, and it is now planted in both the drawing and the schematic. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and the project's own ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each of their corners. The LSB core pecarry_lsb (A1, A11, the A1 reference, CM12 and their decoupling) and the A2 array pecarry_msb are simulated from their extracted layouts in every row. The bias, the OTA, the trim, the switch pairs, the latches, the drivers and the clock buffer are simulated from their schematics with junction areas and estimated wire loads. The Run column names the bench, and "(model)" marks the rows that the real-number model measures with its parameters from the transistors at the same corner and seed.
+The figures below are the worst over the corners and mismatch seeds of each row, as printed by `signoff run` on signoff/pecarry_lsb.toml, signoff/pecarry_msb.toml and signoff/pecarry.toml in the CI run of commit 6977f3d (.ci/run on a clean clone). pecarry_lsb and pecarry_msb ended SIGNOFF PASS. Every row of pecarry was met, and its faults group caught two of its three planted faults. The third, an A2 unit at half length, was planted in the schematic of the A2 array, which the whole-DAC benches no longer simulate, and it is now planted in both the drawing and the schematic. The CI run of commit eeeb51b, with that fault moved and no other change to the design, printed the same figures for every row, caught all three faults and ended SIGNOFF PASS for all three configurations of the 10-bit macro. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and the project's own ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each of their corners. The LSB core pecarry_lsb (A1, A11, the A1 reference, CM12 and their decoupling) and the A2 array pecarry_msb are simulated from their extracted layouts in every row. The bias, the OTA, the trim, the switch pairs, the latches, the drivers and the clock buffer are simulated from their schematics with junction areas and estimated wire loads. The Run column names the bench, and "(model)" marks the rows that the real-number model measures with its parameters from the transistors at the same corner and seed.
 
 | Row | Worst | Where | Limit | Run |
 |---|---|---|---|---|

@@ -56,7 +56,7 @@ A code loaded on rising edge n leaves pecarry_ctrl on the falling edge that foll
 
 ## Electrical characteristics
 
-The figures below are the worst over the corners and mismatch seeds of each row, from `signoff run signoff/pecarry.toml` in the CI run of commit 6977f3d (.ci/run on a clean clone). The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each corner they list. In the Source column, "transistors" means the whole current path in ngspice with the LSB core and the A2 array from their extracted layouts and every other block from its schematic with junction areas and estimated wire loads, and "model" means the real-number model with its parameters from the transistors at the same corner and seed.
+The figures below are the worst over the corners and mismatch seeds of each row, from `signoff run signoff/pecarry.toml` in the CI run of commit 6977f3d (.ci/run on a clean clone). The CI run of commit eeeb51b printed the same figures and ended SIGNOFF PASS. The corners are tt (1.8 V, 25 C), ss_cold (1.62 V, -40 C, high passives), ff_hot (1.98 V, 110 C, low passives) and ss_cold_low (ss, 1.62 V, -40 C, low passives). Rows under mismatch run ten fixed seeds at each corner they list. In the Source column, "transistors" means the whole current path in ngspice with the LSB core and the A2 array from their extracted layouts and every other block from its schematic with junction areas and estimated wire loads, and "model" means the real-number model with its parameters from the transistors at the same corner and seed.
 
 | Parameter | Conditions | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
