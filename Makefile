@@ -100,8 +100,10 @@ layout:
 	done
 
 # the same core drawn from another placement table into build/variant, outside the product
-# The script is copied with the table of VARIANT_TABLE in place of its own.
+# The script is copied with the table of VARIANT_TABLE in place of its own, and the schematic with
+# the capacitor lines of VARIANT_CAPS added, for a table with more positions than the product's.
 VARIANT_TABLE ?= tests/cases/lsb_placement_reordered.txt
+VARIANT_CAPS  ?=
 
 .PHONY: layout-variant
 
@@ -112,6 +114,8 @@ layout-variant:
 		/^set placement \{/ { print; while ((getline row < table) > 0) if (row !~ /^#/) print "    " row; skip = 1; next } \
 		skip && /^\}/ { skip = 0 } \
 		!skip { print }' layout/pecarry_lsb.tcl > build/variant/pecarry_lsb.tcl
+	@awk -v extra="$(VARIANT_CAPS)" '/^\.ends/ && extra != "" { while ((getline line < extra) > 0) print line } { print }' \
+		spice/pecarry_lsb.spice > build/variant/pecarry_lsb.spice
 	@$(MAGIC) build/variant/pecarry_lsb.tcl > build/variant/layout.log 2>&1 || { echo "layout-variant: Magic failed, see build/variant/layout.log"; exit 1; }
 	@grep -q "^pecarry_lsb: wrote " build/variant/layout.log || { echo "layout-variant: no GDS written, see build/variant/layout.log"; exit 1; }
 	@echo "layout-variant from $(VARIANT_TABLE): $$(grep "^pecarry_lsb: DRC errors" build/variant/layout.log | sed "s/^pecarry_lsb: //"), $$(grep "^pecarry_lsb: wrote" build/variant/layout.log | sed "s/^pecarry_lsb: //")"

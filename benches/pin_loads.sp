@@ -9,7 +9,7 @@ rref IREF 0 20meg
 
 * Macro at code 0 and trim code 16, every input on a source of its own
 xdac VDD 0 IREF CLK D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 T0 T1 T2 T3 T4 OUTP OUTN pecarry_dac
-vclk CLK 0 dc 0 ac 0
+vclk CLK 0 dc 0 ac 0 pulse(0 {vdd} 2n 0.2n 0.2n 4.8n 10n 3)
 vd0 D0 0 dc 0 ac 0
 vd1 D1 0 dc 0
 vd2 D2 0 dc 0
@@ -41,110 +41,38 @@ op
 let supply = v(VDD)
 set supply = "$&supply"
 
-* Read each pin's capacitance at 10 MHz, one pin excited at a time, first with the clock low
-* An input's load changes with the state of the latch behind it, so both clock levels are read
-* and the larger is printed.
-alter @vclk[acmag] = 1
-ac lin 1 10meg 10meg
-let load = -imag(i(vclk))/(2*pi*10e6)*1e15
-set clk_low = "$&load"
-alter @vclk[acmag] = 0
-alter @vd0[acmag] = 1
-ac lin 1 10meg 10meg
-let load = -imag(i(vd0))/(2*pi*10e6)*1e15
-set d0_low = "$&load"
-alter @vd0[acmag] = 0
-alter @vd9[acmag] = 1
-ac lin 1 10meg 10meg
-let load = -imag(i(vd9))/(2*pi*10e6)*1e15
-set d9_low = "$&load"
-alter @vd9[acmag] = 0
-alter @vt0[acmag] = 1
-ac lin 1 10meg 10meg
-let load = -imag(i(vt0))/(2*pi*10e6)*1e15
-set t0_low = "$&load"
-alter @vt0[acmag] = 0
-alter @vt4[acmag] = 1
-ac lin 1 10meg 10meg
-let load = -imag(i(vt4))/(2*pi*10e6)*1e15
-set t4_low = "$&load"
-alter @vt4[acmag] = 0
-
-* Hold the clock high and read them again
-alter vclk dc = $supply
-alter @vclk[acmag] = 1
-ac lin 1 10meg 10meg
-let load = -imag(i(vclk))/(2*pi*10e6)*1e15
-set clk_high = "$&load"
-alter @vclk[acmag] = 0
-alter @vd0[acmag] = 1
-ac lin 1 10meg 10meg
-let load = -imag(i(vd0))/(2*pi*10e6)*1e15
-set d0_high = "$&load"
-alter @vd0[acmag] = 0
-alter @vd9[acmag] = 1
-ac lin 1 10meg 10meg
-let load = -imag(i(vd9))/(2*pi*10e6)*1e15
-set d9_high = "$&load"
-alter @vd9[acmag] = 0
-alter @vt0[acmag] = 1
-ac lin 1 10meg 10meg
-let load = -imag(i(vt0))/(2*pi*10e6)*1e15
-set t0_high = "$&load"
-alter @vt0[acmag] = 0
-alter @vt4[acmag] = 1
-ac lin 1 10meg 10meg
-let load = -imag(i(vt4))/(2*pi*10e6)*1e15
-set t4_high = "$&load"
-alter @vt4[acmag] = 0
-
-* Print the larger load of each pin in fF
-let clk_ff = $clk_low
-if $clk_high > $clk_low
-  let clk_ff = $clk_high
+* Read each pin's capacitance at 10 MHz, one pin excited at a time, with the clock low and high
+* An input's load changes with the state of the latch behind it, so the larger of the two is
+* printed, in fF, under the name of the pin's source.
+foreach pin vclk vd0 vd9 vt0 vt4
+  alter $pin acmag = 1
+  alter vclk dc = 0
+  ac lin 1 10meg 10meg
+  let low = -imag(i($pin))/(2*pi*10e6)*1e15
+  set low = "$&low"
+  alter vclk dc = $supply
+  ac lin 1 10meg 10meg
+  let load = -imag(i($pin))/(2*pi*10e6)*1e15
+  if $low > load
+    let load = $low
+  end
+  echo load_ff_$pin = $&load
+  alter $pin acmag = 0
 end
-echo clk_ff = $&clk_ff
-let d0_ff = $d0_low
-if $d0_high > $d0_low
-  let d0_ff = $d0_high
-end
-echo d0_ff = $&d0_ff
-let d9_ff = $d9_low
-if $d9_high > $d9_low
-  let d9_ff = $d9_high
-end
-echo d9_ff = $&d9_ff
-let t0_ff = $t0_low
-if $t0_high > $t0_low
-  let t0_ff = $t0_high
-end
-echo t0_ff = $&t0_ff
-let t4_ff = $t4_low
-if $t4_high > $t4_low
-  let t4_ff = $t4_high
-end
-echo t4_ff = $&t4_ff
 
 * Step the reference 10 % either way and read its pin and the full scale
-* Full scale is the sum of both outputs, which holds whatever state the latches take in an operating point.
-alter iref dc = 9e-6
-op
-let full_scale = (v(OUTP) + v(OUTN))/100*1e6
-let pin = v(IREF)
-echo full_scale_9ua = $&full_scale
-echo iref_pin_9ua_v = $&pin
-alter iref dc = 10e-6
-op
-let full_scale = (v(OUTP) + v(OUTN))/100*1e6
-let pin = v(IREF)
-echo full_scale_10ua = $&full_scale
-echo iref_pin_10ua_v = $&pin
-alter iref dc = 11e-6
-op
-let full_scale = (v(OUTP) + v(OUTN))/100*1e6
-let pin = v(IREF)
-echo full_scale_11ua = $&full_scale
-echo iref_pin_11ua_v = $&pin
+* Three clock edges load code 0 first, because an operating point leaves the latches in any state,
+* and a latch caught between its states holds both switches of its bit off.
+foreach current 9 10 11
+  let amperes = $current*1e-6
+  alter iref dc = $&amperes
+  tran 0.1n 35n
+  let total = (v(OUTP) + v(OUTN))/100*1e6
+  meas tran full_scale find total at=34n
+  meas tran pin find v(IREF) at=34n
+  echo full_scale_ua_at_$current = $&full_scale
+  echo iref_pin_v_at_$current = $&pin
+end
 .endc
 
 .end

@@ -8,4 +8,4 @@ name = "pecarry_lsb_reordered"
 [library]
 cells = ["pecarry_lsb"]
 layout = "build/variant/{cell}.gds"
-schematic = "spice/{cell}.spice"
+schematic = "build/variant/{cell}.spice"

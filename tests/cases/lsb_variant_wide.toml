@@ -1,5 +1,6 @@
 # LSB core from the wide placement table, outside the product
-# Build it with make layout-variant VARIANT_TABLE=tests/cases/lsb_placement_wide.txt and run only
+# Build it with make layout-variant VARIANT_TABLE=tests/cases/lsb_placement_wide.txt
+# VARIANT_CAPS=tests/cases/lsb_placement_wide.caps.spice and run only
 # the drawn group, because the carry row of the included limits belongs to the product.
 
 include = "signoff/pecarry_lsb.limits.toml"
@@ -8,4 +9,4 @@ name = "pecarry_lsb_wide"
 [library]
 cells = ["pecarry_lsb"]
 layout = "build/variant/{cell}.gds"
-schematic = "tests/cases/{cell}_wide.spice"
+schematic = "build/variant/{cell}.spice"

@@ -117,7 +117,7 @@ The planted fault, an A22 replica one unit short, fails function_tt as it must. 
 |---|---|
 | `make` | runs the whole DAC at 100 MS/s at tt (function bench) and the trim of the nominal die (linearity bench without mismatch), then prints their rows with units and limits, and every figure, as a table |
 | `make layout` | draws the LSB core and the A2 array with their Magic scripts into build/layout/pecarry_lsb.gds and build/layout/pecarry_msb.gds, keeps Magic's messages in build/CORE_layout.log and prints one line a core with its DRC count |
-| `make layout-variant` | draws the LSB core from the placement table in VARIANT_TABLE (default tests/cases/lsb_placement_reordered.txt, with tests/cases/lsb_placement_wide.txt as a wider one) into build/variant and prints its DRC count, outside the product. `signoff run tests/cases/lsb_variant_reordered.toml --only drawn` (or lsb_variant_wide.toml, whose schematic adds the capacitors over the two dummy columns) then runs DRC, LVS and extraction on it |
+| `make layout-variant` | draws the LSB core from the placement table in VARIANT_TABLE (default tests/cases/lsb_placement_reordered.txt, with tests/cases/lsb_placement_wide.txt as a wider one) into build/variant and prints its DRC count, outside the product. With VARIANT_CAPS (tests/cases/lsb_placement_wide.caps.spice for the wide table) it also adds capacitor lines to the copy of the schematic there. `signoff run tests/cases/lsb_variant_reordered.toml --only drawn` (or lsb_variant_wide.toml) then runs DRC, LVS and extraction on the variant |
 | `make check` | runs the Tcl tests, builds the layout, then `signoff run` on signoff/pecarry_lsb.toml, signoff/pecarry_msb.toml, signoff/pecarry.toml and signoff/pecarry12.toml, then prints signoff/pending |
 | `make crossings` | runs eight benches once at ss_cold_low and at each crossing outside CI and writes the Crossings page in doc/, naming the commit |
 | `make logic` | runs the reset test and the testbench of pecarry_ctrl in Icarus, and takes pecarry_ctrl through the stock OpenROAD flow into build/flow (about 2.5 minutes) |

@@ -231,3 +231,7 @@ With the A2 array extracted, the headroom bench finds its 4 reference and 31 uni
 ## Planted A2 fault lost once the array was extracted
 
 The CI run of commit 6977f3d met every row of pecarry, but its faults group caught only two of three faults. The fault that must move a figure of the model, the third A2 unit of bit 8 at half its length, patched spice/pecarry_msb.spice, and the whole-DAC benches now simulate the A2 array from its extraction, so inl_trimmed did not move. The patch now draws that unit at half length in layout/pecarry_msb.tcl as well, with its drain strip where the other units have theirs and five metal1 straps from its source strip to the VDD sheet, and the fault rebuilds the layout. The schematic and the drawing agree, so LVS passes and the row must catch it. `signoff run signoff/pecarry.toml --only faults` on the tree of commit 6b13d3d read 22.94 to 23.71 LSB of inl_trimmed over the 30 runs of that fault (the run was stopped before its clean rows ended, so its verdict is taken from CI).
+
+## Full scale of the pin-load bench taken from a bare operating point
+
+The first pin-load bench read full scale against IREF from operating points with the clock held, and gave 1019.4 uA at 10 uA. Rewritten as a loop, the same reading gave 896.1 uA (`signoff sim benches/integration.toml pin_loads --corner tt`, scratch run on commit 0ae5607). An operating point leaves the latches in any state, and a latch caught between its states holds both switches of its bit off, so the sum of the outputs depended on where the solver landed. The bench now clocks code 0 into the latches with three edges in a 35 ns transient at each IREF step, and reads 918.27, 1019.4 and 1120.5 uA at 9, 10 and 11 uA.
