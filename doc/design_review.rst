@@ -151,7 +151,7 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
      - Widening the placement table by two columns gave 3,320 DRC errors, because the array edge, trunks, taps, gate-line ends and capacitor bands were typed-in numbers and the routing offsets belonged to one unit size.
      - costs every later layout
      - Both scripts take every position from the table's size and from geometry read out of the generated cells. The LSB core drawn from a table with a dummy column added at each side (11,473 um2) and from a reordered table gives no DRC error in Magic or KLayout and matches in LVS, the wide one against a copy of the schematic that adds the capacitors over its two dummy columns.
-     - `make layout-variant` with tests/cases/lsb_placement_wide.txt (and its capacitor lines) and with tests/cases/lsb_placement_reordered.txt, then `signoff run tests/cases/lsb_variant_wide.toml --only drawn` and lsb_variant_reordered.toml, outside CI (run on the tree of commit 0ae5607 with the variant schematic built by make)
+     - `make layout-variant` with tests/cases/lsb_placement_wide.txt (and its capacitor lines) and with tests/cases/lsb_placement_reordered.txt, then `signoff run tests/cases/lsb_variant_wide.toml --only drawn` and lsb_variant_reordered.toml, outside CI (run on commit dfcc3ae)
    * - 29
      - TOP1 ran beside X4 along the whole array: 55.5 fF, 45 % of X4's wiring. A 9.3 mV step of X4 moved TOP1 by 62 uV and TOP2 by about 0.025 LSB.
      - costs margin

@@ -198,7 +198,7 @@ IREF takes 10 uA from your reference into an NMOS diode, so the pin sits about 0
 | ff_hot | 0.839 V | 9.958 uA | 1033.6 uA | 103.8 |
 | ss_cold_low | 0.900 V | 9.955 uA | 1006.4 uA | 101.1 |
 
-Full scale follows IREF in proportion. The pin-load bench stepped IREF by 10 % either way at tt (`make integration`, on commit d2b53bc) and read 918.3, 1019.4 and 1120.5 uA of full scale at 9, 10 and 11 uA, with the pin at 0.867, 0.894 and 0.921 V. Only the 10 uA point is held to the rows, and the full-scale row allows 972 to 1074 uA, so with the spread over the corners your reference must stay within about 3 % of 10 uA.
+Full scale follows IREF in proportion. The pin-load bench stepped IREF by 10 % either way at tt, clocking code 0 into the latches at each step, (`make integration`, on commit dfcc3ae) and read 918.3, 1019.4 and 1120.5 uA of full scale at 9, 10 and 11 uA, with the pin at 0.867, 0.894 and 0.921 V. Only the 10 uA point is held to the rows, and the full-scale row allows 972 to 1074 uA, so with the spread over the corners your reference must stay within about 3 % of 10 uA.
 
 ### Power-up, clock and loads
 
@@ -210,11 +210,11 @@ The power-up bench ramps VDD, IREF and the data inputs together from 0 V over 1 
 | D0 to D9 | 2.34 fF | 100 ohm, 0.2 ns edges |
 | T0 to T4 | 3.45 to 4.35 fF | 100 ohm to VSS or VDD |
 
-The loads are the larger of the clock-low and clock-high readings at 10 MHz from the pin-load bench, which reads CLK, D0, D9, T0 and T4 (`make integration`, on commit d2b53bc).
+The loads are the larger of the clock-low and clock-high readings at 10 MHz from the pin-load bench, which reads CLK, D0, D9, T0 and T4 (`make integration`, on commit dfcc3ae).
 
 ### Supply current
 
-The supply current with random codes at 100 MS/s is nearly constant, because the outputs always carry full scale between them. From the power bench at each corner (`make integration`, on commit d2b53bc):
+The supply current with random codes at 100 MS/s is nearly constant, because the outputs always carry full scale between them. From the power bench at each corner (`make integration`, on commit dfcc3ae):
 
 | Corner | Supply current | Power |
 |---|---|---|

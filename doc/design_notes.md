@@ -234,4 +234,4 @@ The CI run of commit 6977f3d met every row of pecarry, but its faults group caug
 
 ## Full scale of the pin-load bench taken from a bare operating point
 
-The first pin-load bench read full scale against IREF from operating points with the clock held, and gave 1019.4 uA at 10 uA. Rewritten as a loop, the same reading gave 896.1 uA (`signoff sim benches/integration.toml pin_loads --corner tt`, scratch run on commit 0ae5607). An operating point leaves the latches in any state, and a latch caught between its states holds both switches of its bit off, so the sum of the outputs depended on where the solver landed. The bench now clocks code 0 into the latches with three edges in a 35 ns transient at each IREF step, and reads 918.27, 1019.4 and 1120.5 uA at 9, 10 and 11 uA.
+The first pin-load bench read full scale against IREF from operating points with the clock held, and gave 1019.4 uA at 10 uA. Rewritten as a loop, the same reading gave 896.1 uA (`signoff sim benches/integration.toml pin_loads --corner tt`, scratch run on the tree of commit 0ae5607). An operating point leaves the latches in any state, and a latch caught between its states holds both switches of its bit off, so the sum of the outputs depended on where the solver landed. The bench now clocks code 0 into the latches with three edges in a 35 ns transient at each IREF step, and reads 918.27, 1019.4 and 1120.5 uA at 9, 10 and 11 uA.
