@@ -155,12 +155,12 @@ The plan of Pecarry was reviewed before any circuit was drawn. The reviewers had
    * - 29
      - TOP1 ran beside X4 along the whole array: 55.5 fF, 45 % of X4's wiring. A 9.3 mV step of X4 moved TOP1 by 62 uV and TOP2 by about 0.025 LSB.
      - costs margin
-     - TOP1 keeps the edge of each channel, and a VSS track separates it from the bit lines. The extracted coupling of TOP1 is 1.12 fF to X4 and 0.11 to 0.12 fF to X0 to X3. In the A2 array each channel of bit lines has a VSS track on each side.
+     - TOP1 keeps the edge of each channel, and a VSS track separates it from the bit lines. The extracted coupling of TOP1 (`signoff extract` on commit d2b53bc) is 1.12 fF to X4 and 0.11 to 0.12 fF to X0 to X3. In the A2 array each channel of bit lines has a VSS track on each side.
      - the extraction of pecarry_lsb (`signoff extract signoff/pecarry_lsb.toml pecarry_lsb`), and supply_ripple, vss_ripple, glitch and settling on the extracted cores at every corner
    * - 30
      - The six gate-line capacitors covered the units unevenly (bits 2 and 3 41 %, A11 19 %, bits 0 and 1 none) and were small, about 1.8 pF a line, with VBPC only 170 times its capacitance to VSS against the plan's 250.
      - costs margin
-     - Every unit of the LSB core has one capacitor of 14.6 um by 2.33 um over it, on VBPC in 48 places and on VBP1 in 32, 3.58 and 2.38 pF. The n-wells reach 0.6 um into the channels, so the fringe of the gate lines lands on the well. VBPC has 339 times its extracted capacitance to VSS (11.9 fF) from its capacitors and wiring alone. VBP1 has 47 fF to VSS, 65 times from its capacitors and wiring and about 370 times with the gates of its 79 sources, which the plan counts. Every A2 unit has two TOP2 plates and one VBPC plate, 42.2 and 1.62 pF. VBPC keeps the generator's smallest plate there, because each picofarad on VBPC lengthens start-up by about 0.5 us, and the VSS shields of the A2 bit lines give it 70 fF to VSS.
+     - Every unit of the LSB core has one capacitor of 14.6 um by 2.33 um over it, on VBPC in 48 places and on VBP1 in 32, 3.58 and 2.38 pF. The n-wells reach 0.6 um into the channels, so the fringe of the gate lines lands on the well. In the same extraction VBPC has 339 times its capacitance to VSS (11.9 fF) from its capacitors and wiring alone. VBP1 has 47 fF to VSS, 65 times from its capacitors and wiring and about 370 times with the gates of its 79 sources, which the plan counts. Every A2 unit has two TOP2 plates and one VBPC plate, 42.2 and 1.62 pF. VBPC keeps the generator's smallest plate there, because each picofarad on VBPC lengthens start-up by about 0.5 us, and the VSS shields of the A2 bit lines give it 70 fF to VSS.
      - the extraction of pecarry_lsb, and supply_ripple, vss_ripple and startup at every corner
    * - 31
      - The rows alternated 6.6 and 10.9 um apart and eleven rows could not pair about the centre, so A1's centroid sat 1.46 um below the array centre. The trim's 17 A1-type sources and its zero point were not in the drawn core at all.

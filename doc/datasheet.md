@@ -136,7 +136,7 @@ Codes reach the macro through pecarry_ctrl. Assert code_load with the code on co
 | New trim code on T | 10 us |
 | Power-up, supply and IREF within their ranges | 15 us |
 
-A full-scale step settles to 0.5 LSB within 2.1 ns at every corner (settling bench), so the 1 us after a code change leaves a wide margin for the meter. No bench times a trim change. The trim current enters the CM12 input and moves CS2 through the equalising loop, which settles the whole bias within 7.2 us of power-up (startup bench), so 10 us is taken for a trim change too.
+A full-scale step settles to 0.5 LSB within 2.1 ns at every corner (settling bench in the CI run of commit 6977f3d), so the 1 us after a code change leaves a wide margin for the meter. No bench times a trim change. The trim current enters the CM12 input and moves CS2 through the equalising loop, which settles the whole bias within 7.2 us of power-up (startup bench in the same run), so 10 us is taken for a trim change too.
 
 pecarry_ctrl resets the trim to 16 with rst_n, and the macro keeps no code of its own. Store the chosen code in your own non-volatile memory, for example fuses beside the macro, and load it through trim_load after every reset.
 
@@ -160,7 +160,7 @@ The drawn areas are the figures pecarry_lsb.area_um2 and pecarry_msb.area_um2 of
 
 ### Pins of the drawn cores
 
-Positions are the centres of the pin labels in each core's own coordinates, in um, read from the GDS that `make layout` writes.
+Positions are the centres of the pin labels in each core's own coordinates, in um, read from the GDS that `make layout` writes on commit d2b53bc, which later commits leave unchanged.
 
 pecarry_lsb spans x from -12.38 to 197.06 and y from -2.84 to 44.38.
 
@@ -253,7 +253,7 @@ Layout of the A2 array pecarry_msb (106.69 um by 363.27 um), every level shown, 
 
 The LSB core and the A2 array are drawn, and every bench simulates both from their extraction. The bias, the OTA, the trim, the switch pairs with the VW line, the latches, the drivers and the clock buffer are still simulated from their schematics with junction areas and estimated wire loads. The extraction holds capacitance only, so the resistance of the CM12 source straps is a hand estimate of 0.27 ohm (about 0.007 LSB of carry). ngspice has no periodic noise analysis, and no noise figure is given.
 
-The trim's 17 A1-type sources and its zero point are not drawn, so their match to A1 rests on placement outside the common-centroid array of the LSB core. The VBPC line of the A2 array has only the generator's smallest plate over each unit, 1.62 pF in all, because VBPC starts up through the 4 uA of the bias and each picofarad on it lengthens power-up by about 0.5 us. Power-up takes 5.5 to 7.2 us with both cores drawn (CI run of commit 6977f3d), against at most 5.05 us with the A2 array on its schematic (CI run of commit 02ed064), inside the 10 us of the specification. The glitch area rose from 0.08 to 0.14 pV s in that earlier run to 0.32 to 0.41 pV s with both cores extracted, against a limit of 1.0 pV s.
+The trim's 17 A1-type sources and its zero point are not drawn, so their match to A1 rests on placement outside the common-centroid array of the LSB core. The VBPC line of the A2 array has only the generator's smallest plate over each unit, 1.62 pF in all, because VBPC starts up through the 4 uA of the bias and each picofarad on it lengthened power-up by about 0.5 us in scratch runs of the startup bench at tt (see the Design notes). Power-up takes 5.5 to 7.2 us with both cores drawn (CI run of commit 6977f3d), against at most 5.05 us with the A2 array on its schematic (CI run of commit 02ed064), inside the 10 us of the specification. The glitch area rose from 0.08 to 0.14 pV s in that earlier run to 0.32 to 0.41 pV s with both cores extracted, against a limit of 1.0 pV s.
 
 The A2 reference sources sit -9.51 to +9.99 mV of Vds from the unit sources over the four corners (headroom bench in the CI run of commit 6977f3d). The part that the 25 C trim can't remove moves the trimmed carry by a few hundredths of an LSB. The model lacks the dynamic spur of the bit nodes, and its SFDR stays within 1.93 dB of the transistors' at tt and 0.31 dB at ff_hot.
 
